@@ -1,0 +1,45 @@
+.subckt comp_coarse inp inn clk outp vdda vss
+
+* clock buffer
+xclk_inv1_n clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ first stage of the clock buffer
+xclk_inv1_p clk_b clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x n
+xclk_inv2_n clk_i clk_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ drives the tail and four resets
+xclk_inv2_p clk_i clk_b vdda vdda sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ 2x n
+
+* input pair and tail
+xtail tail clk_i vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ tail current for a 0.5 ns integration
+xin_p dp inp tail vss sg13_lv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ 4.8 um2: input offset sigma near 2.5 mV
+xin_n dn inn tail vss sg13_lv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ matches in_p
+
+* cross-coupled latch
+xlat_np lp ln dp vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.4 um2: latch offset small after the pair gain
+xlat_nn ln lp dn vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches lat_np
+xlat_pp lp ln vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fast regeneration
+xlat_pn ln lp vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches lat_pp
+
+* reset to vdda while clk is low
+xrst_dp dp clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+xrst_dn dn clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+xrst_lp lp clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+xrst_ln ln clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+
+* SR latch, set by lp low
+xsr_p1 outp lp vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ small NAND, light load
+xsr_p2 outp outb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ small NAND
+xsr_n1 outp lp sr_mp vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stacked pair of a NAND
+xsr_n2 sr_mp outb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stacked pair of a NAND
+xsr_p3 outb ln vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ mirror of the set side
+xsr_p4 outb outp vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ mirror of the set side
+xsr_n3 outb ln sr_mn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ mirror of the set side
+xsr_n4 sr_mn outp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ mirror of the set side
+
+* wire loads
+cw_inp inp vss 1f  $ local route
+cw_inn inn vss 1f  $ local route
+cw_dp dp vss 1f  $ local route
+cw_dn dn vss 1f  $ local route
+cw_lp lp vss 1f  $ local route
+cw_ln ln vss 1f  $ local route
+cw_clk_i clk_i vss 2f  $ local route
+
+.ends comp_coarse

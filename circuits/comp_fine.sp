@@ -1,0 +1,93 @@
+.subckt comp_fine inp inn clk outp t0 t1 t2 t3 t4 t5 vdda vss
+
+* clock buffer
+xclk_inv1_n clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ first stage of the clock buffer
+xclk_inv1_p clk_b clk vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x n
+xclk_inv2_n clk_i clk_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ drives the tail and four resets
+xclk_inv2_p clk_i clk_b vdda vdda sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ 2x n
+
+* input pair and tail
+xtail tail clk_i vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ tail current for a 0.5 ns integration
+xin_p dp inp tail vss sg13_lv_nmos w=4u l=0.4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ 1.6 um2: offset sigma near 4 mV, inside the trim reach
+xin_n dn inn tail vss sg13_lv_nmos w=4u l=0.4u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ matches in_p
+
+* cross-coupled latch
+xlat_np lp ln dp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fast regeneration
+xlat_nn ln lp dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches lat_np
+xlat_pp lp ln vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fast regeneration
+xlat_pn ln lp vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches lat_pp
+
+* reset to vdda while clk is low
+xrst_dp dp clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+xrst_dn dn clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+xrst_lp lp clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+xrst_ln ln clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+
+* integration load
+xload_dp vss dp vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 30 fF MOS load: sets the integration noise
+xload_dn vss dn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 30 fF MOS load: sets the integration noise
+
+* SR latch, set by lp low
+xsr_p1 outp lp vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ small NAND, light load
+xsr_p2 outp outb vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ small NAND
+xsr_n1 outp lp sr_mp vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stacked pair of a NAND
+xsr_n2 sr_mp outb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ stacked pair of a NAND
+xsr_p3 outb ln vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ mirror of the set side
+xsr_p4 outb outp vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ mirror of the set side
+xsr_n3 outb ln sr_mn vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ mirror of the set side
+xsr_n4 sr_mn outp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ mirror of the set side
+
+* wire loads
+cw_inp inp vss 1f  $ local route
+cw_inn inn vss 1f  $ local route
+cw_dp dp vss 1f  $ local route
+cw_dn dn vss 1f  $ local route
+cw_lp lp vss 1f  $ local route
+cw_ln ln vss 1f  $ local route
+cw_clk_i clk_i vss 2f  $ local route
+
+* trim drivers
+xt0_inv1_n t0_b t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt0_inv1_p t0_b t0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt0_inv2_n t0_d t0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt0_inv2_p t0_d t0_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt1_inv1_n t1_b t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt1_inv1_p t1_b t1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt1_inv2_n t1_d t1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt1_inv2_p t1_d t1_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt2_inv1_n t2_b t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt2_inv1_p t2_b t2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt2_inv2_n t2_d t2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt2_inv2_p t2_d t2_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt3_inv1_n t3_b t3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt3_inv1_p t3_b t3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt3_inv2_n t3_d t3_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt3_inv2_p t3_d t3_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt4_inv1_n t4_b t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt4_inv1_p t4_b t4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt4_inv2_n t4_d t4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt4_inv2_p t4_d t4_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt5_inv1_n t5_b t5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt5_inv1_p t5_b t5 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt5_inv2_n t5_d t5_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+xt5_inv2_p t5_d t5_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
+
+* trim capacitors
+* A MOS capacitor loads its node only while its source and drain sit at vss.
+* Bit i set loads dn and frees dp, so a higher code favours outp.
+xtrim0_p t0_d dp t0_d vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 1 unit(s) of about 0.25 fF
+xtrim0_n t0_b dn t0_b vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 1 unit(s)
+xtrim1_p t1_d dp t1_d vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u  $ 2 unit(s) of about 0.25 fF
+xtrim1_n t1_b dn t1_b vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u  $ 2 unit(s)
+xtrim2_p t2_d dp t2_d vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u  $ 4 unit(s) of about 0.25 fF
+xtrim2_n t2_b dn t2_b vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.159p ad=0.114p ps=3.02u pd=2.12u  $ 4 unit(s)
+xtrim3_p t3_d dp t3_d vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u  $ 8 unit(s) of about 0.25 fF
+xtrim3_n t3_b dn t3_b vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.273p ad=0.228p ps=5.14u pd=4.24u  $ 8 unit(s)
+xtrim4_p t4_d dp t4_d vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u  $ 16 unit(s) of about 0.25 fF
+xtrim4_n t4_b dn t4_b vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.501p ad=0.456p ps=9.38u pd=8.48u  $ 16 unit(s)
+xtrim5_p t5_d dp t5_d vss sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u  $ 32 unit(s) of about 0.25 fF
+xtrim5_n t5_b dn t5_b vss sg13_lv_nmos w=4.8u l=0.13u ng=32 as=0.957p ad=0.912p ps=17.86u pd=16.96u  $ 32 unit(s)
+* one fixed unit on dp centres the range on code 32
+xtrim_mid vss dp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ one unit
+
+.ends comp_fine
