@@ -2,7 +2,7 @@
 
 BUILD    := build
 RTL      := rtl/fine_sar_rule.sv rtl/sar_ctrl.sv
-COSIM    := $(BUILD)/cosim/adc_cosim.so
+COSIM    := $(BUILD)/cosim/adc_cosim.so $(BUILD)/cosim/cal_cosim.so
 IVERILOG := iverilog -g2012 -Wno-sensitivity-entire-vector
 
 .PHONY: all cosim test test-rtl test-measure signoff clean
@@ -12,24 +12,36 @@ all: cosim
 cosim: $(COSIM)
 
 # vlnggen names the library after the .v file and builds in the current folder
-$(COSIM): $(RTL) rtl/adc_cosim.v
-	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && ngspice vlnggen $(addprefix ../../,$(RTL)) ../../rtl/adc_cosim.v > vlnggen.log 2>&1 || (cat vlnggen.log; exit 1)
-	tclsh scripts/check_cosim_ports.tcl $(BUILD)/cosim/adc_cosim_obj_dir/outputs.h
-	test -f $@
+define vlnggen
+	rm -rf $(BUILD)/cosim/$(1)_obj_dir $(BUILD)/cosim/$(1).so && mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen $(addprefix ../../,$(2)) > $(1).log 2>&1 || (cat $(1).log; exit 1)
+	tclsh scripts/check_cosim_ports.tcl $(BUILD)/cosim/$(1)_obj_dir/outputs.h
+	test -f $(BUILD)/cosim/$(1).so
+endef
+
+$(BUILD)/cosim/adc_cosim.so: $(RTL) rtl/adc_cosim.v
+	$(call vlnggen,adc_cosim,$(RTL) rtl/adc_cosim.v)
+
+$(BUILD)/cosim/cal_cosim.so: $(RTL) benches/logic/trip_search.sv benches/logic/cal_cosim.v
+	$(call vlnggen,cal_cosim,$(RTL) benches/logic/trip_search.sv benches/logic/cal_cosim.v)
 
 test: test-rtl test-measure
 
-test-rtl: $(BUILD)/tests/fine_rule.vvp $(BUILD)/tests/ctrl.vvp
-	vvp -n $(BUILD)/tests/fine_rule.vvp | tee $(BUILD)/tests/fine_rule.log
-	vvp -n $(BUILD)/tests/ctrl.vvp | tee $(BUILD)/tests/ctrl.log
-	tclsh scripts/test_summary.tcl $(BUILD)/tests/fine_rule.log $(BUILD)/tests/ctrl.log
+RTL_TESTS := fine_rule ctrl trip_search
+
+test-rtl: $(RTL_TESTS:%=$(BUILD)/tests/%.vvp)
+	for test in $(RTL_TESTS); do vvp -n $(BUILD)/tests/$$test.vvp > $(BUILD)/tests/$$test.log; tail -n 2 $(BUILD)/tests/$$test.log; done
+	tclsh scripts/test_summary.tcl $(RTL_TESTS:%=$(BUILD)/tests/%.log)
 
 $(BUILD)/tests/fine_rule.vvp: rtl/fine_sar_rule.sv tests/rtl/tb_fine_rule.sv
 	mkdir -p $(BUILD)/tests
 	$(IVERILOG) -o $@ $^
 
 $(BUILD)/tests/ctrl.vvp: $(RTL) tests/rtl/ideal_frontend.sv tests/rtl/tb_ctrl.sv
+	mkdir -p $(BUILD)/tests
+	$(IVERILOG) -o $@ $^
+
+$(BUILD)/tests/trip_search.vvp: benches/logic/trip_search.sv tests/rtl/tb_trip_search.sv
 	mkdir -p $(BUILD)/tests
 	$(IVERILOG) -o $@ $^
 

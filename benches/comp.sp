@@ -1,13 +1,17 @@
-comp: decision time and trim of both comparators
+comp: decision time, trim and noise of both comparators
 
+.csparam vddv = {vdd}
 vdda vdda 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 2.4n 5n)
+rclk clk_src clk 100
 
-* fine comparator, inputs on the array top nodes
+* fine comparator on the fine top nodes
+* The first evaluation of every run is pushed 5 mV negative, so the held output starts at 0.
 vfp fp_dc 0 0.9
 vfn fn_dc 0 0.9
-bpre fp_pre fp_dc v = v(pre_level)*v(pre_gate)
 vpre_level pre_level 0 -5m
 vpre_gate pre_gate 0 pwl(0 1 4.4n 1 4.5n 0)
+bpre fp_pre fp_dc v = v(pre_level)*v(pre_gate)
 rfp fp_pre inp 200
 rfn fn_dc inn 200
 ctop_p inp 0 35f
@@ -17,17 +21,15 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-vt5 t5 0 0
-vclk clk_src 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 2.4n 5n)
-rclk clk_src clk 100
+vt5 t5 0 {vdd}
 xfine inp inn clk outp t0 t1 t2 t3 t4 t5 vdda 0 comp_fine
 cload_f outp 0 5f
 
-* coarse comparator, inputs on the coarse top plates
+* coarse comparator on the coarse top plates
 vcp cp_dc 0 0.9
 vcn cn_dc 0 0.9
-bcpre cp_pre cp_dc v = v(cpre_level)*v(pre_gate)
 vcpre_level cpre_level 0 -20m
+bcpre cp_pre cp_dc v = v(cpre_level)*v(pre_gate)
 rcp cp_pre cinp 200
 rcn cn_dc cinn 200
 ccoarse_p cinp 0 1.65p
@@ -35,24 +37,23 @@ ccoarse_n cinn 0 1.65p
 xcoarse cinp cinn clk coutp vdda 0 comp_coarse
 cload_c coutp 0 5f
 
-* noise copy, clock held high at the balance point
+* noise copy at code 32, clock high
+* The inductors hold dp and dn at vdda, which is the start of integration with the pair in saturation.
 vnclk nclk 0 {vdd}
 vnp ninp 0 dc 0.9 ac 1
 vnn ninn 0 0.9
-xnoise ninp ninn nclk noutp vdda vdda vdda vdda vdda 0 vdda 0 comp_fine
+xnoise ninp ninn nclk noutp 0 0 0 0 0 vdda vdda 0 comp_fine
+lhold_p vdda xnoise.dp 1
+lhold_n vdda xnoise.dn 1
 
 .options method=gear reltol=1e-4
 .control
-save inp inn outp cinp cinn coutp clk
-let vddv = v(vdda)
-op
-let vddv = v(vdda)
+save inp inn outp cinp cinn coutp clk xfine.lp xfine.ln
 set vdd_v = "$&vddv"
 
-* trip point of comp_fine by bisection at three codes
-foreach code 0 32 63
+* fine trip point at codes 0, 32 and 63
+foreach code 0 63 32
   let c = $code
-  let b = 0
   foreach bit 0 1 2 3 4 5
     let b = floor(c/2^$bit) - 2*floor(c/2^($bit+1))
     let tv = b*vddv
@@ -81,41 +82,65 @@ end
 let trip0 = $trip_0
 let trip32 = $trip_32
 let trip63 = $trip_63
+let trip32_mv = trip32*1000
 let trim_lo = -(trip0 - trip32)*1000
 let trim_hi = -(trip63 - trip32)*1000
 let trim_step = (trim_hi - trim_lo)/63
-let trip32_mv = trip32*1000
 echo "fine_trip_c32_mv = $&trip32_mv"
 echo "fine_trim_lo_mv = $&trim_lo"
 echo "fine_trim_hi_mv = $&trim_hi"
 echo "fine_trim_step_mv = $&trim_step"
 
-* decision time at 0.1 mV beyond the trip point, code 32
-foreach bit 0 1 2 3 4
-  alter vt$bit dc = 0
+* coarse trip point
+set lo = -25m
+set hi = 25m
+repeat 12
+  let mid = ($lo + $hi)/2
+  let vp = 0.9 + mid/2
+  let vn = 0.9 - mid/2
+  alter vcp dc = $&vp
+  alter vcn dc = $&vn
+  tran 20p 9.5n
+  let last = v(coutp)[length(v(coutp))-1]
+  if last > vddv/2
+    set hi = "$&mid"
+  else
+    set lo = "$&mid"
+  end
+  destroy all
 end
-alter vt5 dc = $vdd_v
+let ctrip = ($lo + $hi)/2
+let ctrip_mv = ctrip*1000
+echo "coarse_trip_mv = $&ctrip_mv"
+
+* decision times, 0.1 mV (fine) and 1 mV (coarse) past the trip points
 let vp = 0.9 + (trip32 + 0.1m)/2
 let vn = 0.9 - (trip32 + 0.1m)/2
 alter vfp dc = $&vp
 alter vfn dc = $&vn
-alter vcp dc = 0.9005
-alter vcn dc = 0.8995
+let vp = 0.9 + (ctrip + 1m)/2
+let vn = 0.9 - (ctrip + 1m)/2
+alter vcp dc = $&vp
+alter vcn dc = $&vn
 tran 5p 10n
-meas tran tf trig v(clk) val=$&vddv/2 rise=2 targ v(outp) val=$&vddv/2 rise=1
-meas tran tc trig v(clk) val=$&vddv/2 rise=2 targ v(coutp) val=$&vddv/2 rise=1
+let lcm = (v(xfine.lp) + v(xfine.ln))/2
+meas tran tf trig v(clk) val=$&vddv/2 rise=2 targ v(outp) val=$&vddv/2 rise=1 td=7n
+meas tran tc trig v(clk) val=$&vddv/2 rise=2 targ v(coutp) val=$&vddv/2 rise=1 td=7n
+meas tran tint trig v(clk) val=$&vddv/2 rise=2 targ lcm val=$&vddv-0.4 fall=2
 let fine_ns = tf*1e9
 let coarse_ns = tc*1e9
 echo "fine_tdec_ns = $&fine_ns"
 echo "coarse_tdec_ns = $&coarse_ns"
+set tint_s = "$&tint"
 destroy all
 
-* noise estimate at the balance point of the held copy
-noise v(xnoise.lp, xnoise.ln) vnp dec 20 1meg 20g
-setplot noise1
-let sin = inoise_spectrum
-meas noise sin_1g find sin at=1g
-echo "fine_noise_density_nv = $&sin_1g"
+* noise estimate: pair density over the integration time
+noise v(xnoise.dp, xnoise.dn) vnp lin 2 1g 1.1g
+let sv = inoise_spectrum[0]
+let sigma_mv = sv*sqrt(1/(2*$tint_s))*1000
+let sv_nv = sv*1e9
+echo "fine_noise_density_nv = $&sv_nv"
+echo "fine_noise_est_mv = $&sigma_mv"
 rusage totaltime
 .endc
 .end

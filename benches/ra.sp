@@ -33,8 +33,8 @@ xbias ibias en nbias pbias vdda vss bias
 xdut inp inn outp outn nbias pbias t0 t1 t2 t3 t4 vdda vss ra
 
 * fine array estimate, sampling switch and sub-array
-xswp loadp vss outp vdda sg13_lv_pmos w=8u l=0.13u ng=4 as=1.5p ad=1.5p ps=10u pd=10u
-xswn loadn vss outn vdda sg13_lv_pmos w=8u l=0.13u ng=4 as=1.5p ad=1.5p ps=10u pd=10u
+xswp loadp vss outp vdda sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u
+xswn loadn vss outn vdda sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u
 xclp cm loadp cap_cmim w=19.32u l=19.32u
 xcln cm loadn cap_cmim w=19.32u l=19.32u
 

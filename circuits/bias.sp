@@ -9,13 +9,13 @@ xmenp enp enb vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xmenn enp enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; min inverter, static
 
 * reference diode
-xmdiode ibias ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 10 uA at 2 uA/um, unit of every mirror
+xmdiode ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u  ; 10 uA, unit finger of the tail mirrors
 xmpass nbias enp ibias vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; few ohm against the tail gate load
 cw_nbias nbias 0 8f
 
 * pmos reference
-xmpsink pbias nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; half the diode, 5 uA
-xmpdiode pbias pbias vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one finger of the RA current sources
+xmpsink pbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; half the diode, 5 uA
+xmpdiode pbias pbias vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; two fingers of the RA current sources
 cw_pbias pbias 0 5f
 
 * power-down clamps

@@ -5,12 +5,14 @@
 
 * top-plate switch
 * A pMOS with its well on vdda stays off while the top plate rises above vdda at ss_cold.
-xm_tsw_n tsw_b tsw vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 24u switch gate
-xm_tsw_p tsw_b tsw vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1
-+ as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ drives 24u switch gate
-xm_top top tsw_b vcm vdda sg13_lv_pmos w=24u l=0.13u ng=8
-+ as=5.46p ad=4.56p ps=33.64u pd=27.04u  $ 170 ohm at ss_cold, 0.3 ns on the array
+* Its length is 0.25 um because at 0.13 um its leakage moved the held top plate by 0.2 mV
+* in 20 ns at ff_hot.
+xm_tsw_n tsw_b tsw vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 12u switch gate
+xm_tsw_p tsw_b tsw vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 12u switch gate
+xm_top top tsw_b vcm vdda sg13_lv_pmos w=12u l=0.25u ng=4
++ as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ 500 ohm at ss_cold, 2 nA off at ff_hot
 
 * late reference enable
 * rsw rises through the delay chain but falls at once, so the references connect only after
@@ -23,21 +25,13 @@ xm_rdelay2_n rdelay2 rdelay1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long L for delay
 xm_rdelay2_p rdelay2 rdelay1 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ long L for delay
-xm_rdelay3_n rdelay3 rdelay2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-+ as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long L for delay
-xm_rdelay3_p rdelay3 rdelay2 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1
-+ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ long L for delay
-xm_rdelay4_n rdelay4 rdelay3 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-+ as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long L for delay
-xm_rdelay4_p rdelay4 rdelay3 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1
-+ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ long L for delay
 xm_rlate_b_na rlate_b rsw m_rlate_b_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fans out to five NOR gates
-xm_rlate_b_nb m_rlate_b_mid rdelay4 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_rlate_b_nb m_rlate_b_mid rdelay2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fans out to five NOR gates
 xm_rlate_b_pa rlate_b rsw vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fans out to five NOR gates
-xm_rlate_b_pb rlate_b rdelay4 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
+xm_rlate_b_pb rlate_b rdelay2 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fans out to five NOR gates
 xm_rlate_n rlate rlate_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fans out to five NAND gates
@@ -92,17 +86,17 @@ xm_nb16_pb nb16 u16_i m_nb16_mid vdda sg13_lv_pmos w=2u l=0.13u ng=1
 
 * group 16: bottom-plate switches
 xm_in16a b16a gate vin vss sg13_lv_nmos w=4u l=0.13u ng=4
-+ as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ 16x unit input switch
++ as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ 16x unit, sized for tracking distortion
 xm_rp16a b16a pa16 vrefp vdda sg13_lv_pmos w=8u l=0.13u ng=4
-+ as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ 16x unit, 0.15 ns at ss_cold
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ 16x unit, 0.2 ns at ss_cold
 xm_rn16a b16a na16 vrefn vss sg13_lv_nmos w=4.8u l=0.13u ng=4
-+ as=1.272p ad=0.912p ps=9.32u pd=6.32u  $ 16x unit, 0.15 ns at ss_cold
++ as=1.272p ad=0.912p ps=9.32u pd=6.32u  $ 16x unit, 0.2 ns at ss_cold
 xm_in16b b16b gate vin vss sg13_lv_nmos w=4u l=0.13u ng=4
-+ as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ 16x unit input switch
++ as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ 16x unit, sized for tracking distortion
 xm_rp16b b16b pb16 vrefp vdda sg13_lv_pmos w=8u l=0.13u ng=4
-+ as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ 16x unit, 0.15 ns at ss_cold
++ as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ 16x unit, 0.2 ns at ss_cold
 xm_rn16b b16b nb16 vrefn vss sg13_lv_nmos w=4.8u l=0.13u ng=4
-+ as=1.272p ad=0.912p ps=9.32u pd=6.32u  $ 16x unit, 0.15 ns at ss_cold
++ as=1.272p ad=0.912p ps=9.32u pd=6.32u  $ 16x unit, 0.2 ns at ss_cold
 
 * group 16: capacitors
 xc16a_1 top b16a cap_cmim w=4.03u l=4.03u
@@ -186,17 +180,17 @@ xm_nb8_pb nb8 u8_i m_nb8_mid vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
 
 * group 8: bottom-plate switches
 xm_in8a b8a gate vin vss sg13_lv_nmos w=2u l=0.13u ng=2
-+ as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ 8x unit input switch
++ as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ 8x unit, sized for tracking distortion
 xm_rp8a b8a pa8 vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ 8x unit, 0.15 ns at ss_cold
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ 8x unit, 0.2 ns at ss_cold
 xm_rn8a b8a na8 vrefn vss sg13_lv_nmos w=2.4u l=0.13u ng=2
-+ as=0.816p ad=0.456p ps=6.16u pd=3.16u  $ 8x unit, 0.15 ns at ss_cold
++ as=0.816p ad=0.456p ps=6.16u pd=3.16u  $ 8x unit, 0.2 ns at ss_cold
 xm_in8b b8b gate vin vss sg13_lv_nmos w=2u l=0.13u ng=2
-+ as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ 8x unit input switch
++ as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ 8x unit, sized for tracking distortion
 xm_rp8b b8b pb8 vrefp vdda sg13_lv_pmos w=4u l=0.13u ng=2
-+ as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ 8x unit, 0.15 ns at ss_cold
++ as=1.36p ad=0.76p ps=9.36u pd=4.76u  $ 8x unit, 0.2 ns at ss_cold
 xm_rn8b b8b nb8 vrefn vss sg13_lv_nmos w=2.4u l=0.13u ng=2
-+ as=0.816p ad=0.456p ps=6.16u pd=3.16u  $ 8x unit, 0.15 ns at ss_cold
++ as=0.816p ad=0.456p ps=6.16u pd=3.16u  $ 8x unit, 0.2 ns at ss_cold
 
 * group 8: capacitors
 xc8a_1 top b8a cap_cmim w=4.03u l=4.03u
@@ -264,17 +258,17 @@ xm_nb4_pb nb4 u4_i m_nb4_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * group 4: bottom-plate switches
 xm_in4a b4a gate vin vss sg13_lv_nmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 4x unit input switch
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 4x unit, sized for tracking distortion
 xm_rp4a b4a pa4 vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4x unit, 0.15 ns at ss_cold
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4x unit, 0.2 ns at ss_cold
 xm_rn4a b4a na4 vrefn vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-+ as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 4x unit, 0.15 ns at ss_cold
++ as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 4x unit, 0.2 ns at ss_cold
 xm_in4b b4b gate vin vss sg13_lv_nmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 4x unit input switch
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 4x unit, sized for tracking distortion
 xm_rp4b b4b pb4 vrefp vdda sg13_lv_pmos w=2u l=0.13u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4x unit, 0.15 ns at ss_cold
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 4x unit, 0.2 ns at ss_cold
 xm_rn4b b4b nb4 vrefn vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-+ as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 4x unit, 0.15 ns at ss_cold
++ as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 4x unit, 0.2 ns at ss_cold
 
 * group 4: capacitors
 xc4a_1 top b4a cap_cmim w=4.03u l=4.03u
@@ -334,17 +328,17 @@ xm_nb2_pb nb2 u2_i m_nb2_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * group 2: bottom-plate switches
 xm_in2a b2a gate vin vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2x unit input switch
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2x unit, sized for tracking distortion
 xm_rp2a b2a pa2 vrefp vdda sg13_lv_pmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x unit, 0.15 ns at ss_cold
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x unit, 0.2 ns at ss_cold
 xm_rn2a b2a na2 vrefn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-+ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 2x unit, 0.15 ns at ss_cold
++ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 2x unit, 0.2 ns at ss_cold
 xm_in2b b2b gate vin vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2x unit input switch
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2x unit, sized for tracking distortion
 xm_rp2b b2b pb2 vrefp vdda sg13_lv_pmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x unit, 0.15 ns at ss_cold
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x unit, 0.2 ns at ss_cold
 xm_rn2b b2b nb2 vrefn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-+ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 2x unit, 0.15 ns at ss_cold
++ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 2x unit, 0.2 ns at ss_cold
 
 * group 2: capacitors
 xc2a_1 top b2a cap_cmim w=4.03u l=4.03u
@@ -400,17 +394,17 @@ xm_nbtem_pb nbtem utem_i m_nbtem_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * group tem: bottom-plate switches
 xm_intema btema gate vin vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2x unit input switch
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2x unit, sized for tracking distortion
 xm_rptema btema patem vrefp vdda sg13_lv_pmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x unit, 0.15 ns at ss_cold
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x unit, 0.2 ns at ss_cold
 xm_rntema btema natem vrefn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-+ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 2x unit, 0.15 ns at ss_cold
++ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 2x unit, 0.2 ns at ss_cold
 xm_intemb btemb gate vin vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2x unit input switch
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ 2x unit, sized for tracking distortion
 xm_rptemb btemb pbtem vrefp vdda sg13_lv_pmos w=1u l=0.13u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x unit, 0.15 ns at ss_cold
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ 2x unit, 0.2 ns at ss_cold
 xm_rntemb btemb nbtem vrefn vss sg13_lv_nmos w=0.6u l=0.13u ng=1
-+ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 2x unit, 0.15 ns at ss_cold
++ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 2x unit, 0.2 ns at ss_cold
 
 * group tem: capacitors
 xctema_1 top btema cap_cmim w=4.03u l=4.03u

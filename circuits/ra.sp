@@ -3,33 +3,33 @@
 .subckt ra inp inn outp outn nbias pbias t0 t1 t2 t3 t4 vdda vss
 
 * input pair
-xm1 outn inp sp vss sg13_lv_nmos w=24u l=0.15u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u  ; gm/Id near 16 at 105 uA, short L keeps Vgs up
-xm2 outp inn sn vss sg13_lv_nmos w=24u l=0.15u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u  ; gm/Id near 16 at 105 uA, short L keeps Vgs up
-xrdeg sp sn vss rppd w=1u l=4.4u b=0  ; 2 Rs, gm Rs near 1
+xm1 outn inp sp vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u  ; gm/Id near 16 at 115 uA
+xm2 outp inn sn vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u  ; gm/Id near 16 at 115 uA
+xrdeg sp sn vss rppd w=1u l=2.95u b=0  ; 2 Rs, gm Rs near 1
 cw_sp sp 0 3f
 cw_sn sn 0 3f
 
 * split tail
-xmt1 sp nbias vss vss sg13_lv_nmos w=42u l=1u ng=21 as=8.28p ad=8.28p ps=52.3u pd=52.3u  ; 10.5x the bias diode, 105 uA
-xmt2 sn nbias vss vss sg13_lv_nmos w=42u l=1u ng=21 as=8.28p ad=8.28p ps=52.3u pd=52.3u  ; 10.5x the bias diode, 105 uA
+xmt1 sp nbias vss vss sg13_lv_nmos w=92u l=2u ng=23 as=18.1p ad=18.1p ps=105u pd=105u  ; 11.5x the bias diode, 115 uA
+xmt2 sn nbias vss vss sg13_lv_nmos w=92u l=2u ng=23 as=18.1p ad=18.1p ps=105u pd=105u  ; 11.5x the bias diode, 115 uA
 
 * loads
-xrlp vdda outp vss rppd w=1u l=18.2u b=0  ; 4.8 kohm, gain 4 with the degenerated pair
-xrln vdda outn vss rppd w=1u l=18.2u b=0  ; 4.8 kohm, gain 4 with the degenerated pair
-xmp1 outn pbias vdda vdda sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u  ; 10x the bias diode, 50 uA
-xmp2 outp pbias vdda vdda sg13_lv_pmos w=20u l=0.5u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u  ; 10x the bias diode, 50 uA
+xrlp vdda outp vss rppd w=1u l=19.4u b=0  ; sets gain 4 with the pair
+xrln vdda outn vss rppd w=1u l=19.4u b=0  ; sets gain 4 with the pair
+xmp1 outn pbias vdda vdda sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u  ; 12x the bias diode, 68 uA
+xmp2 outp pbias vdda vdda sg13_lv_pmos w=48u l=0.5u ng=24 as=9.72p ad=9.12p ps=61.7u pd=57.1u  ; 12x the bias diode, 68 uA
 cw_outp outp 0 6f
 cw_outn outn 0 6f
 
 * trim sinks
-* Bit k steers 2^k units to outn when set, otherwise to outp. The fixed unit
-* always sinks from outp, so code 16 balances the two outputs.
-xmu0 d0 nbias vss vss sg13_lv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; one unit, half of a step
-xmu1 d1 nbias vss vss sg13_lv_nmos w=1u l=2.5u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u  ; 2 units
-xmu2 d2 nbias vss vss sg13_lv_nmos w=2u l=2.5u ng=4 as=0.53p ad=0.38p ps=5.12u pd=3.52u  ; 4 units
-xmu3 d3 nbias vss vss sg13_lv_nmos w=4u l=2.5u ng=8 as=0.91p ad=0.76p ps=8.64u pd=7.04u  ; 8 units
-xmu4 d4 nbias vss vss sg13_lv_nmos w=8u l=2.5u ng=16 as=1.67p ad=1.52p ps=15.7u pd=14.1u  ; 16 units
-xmuf df nbias vss vss sg13_lv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; one unit
+* Bit k steers 2^k units to outn when set and to outp when clear. The fixed
+* unit always sinks from outp, so code 16 balances the two outputs.
+xmu0 d0 nbias vss vss sg13_lv_nmos w=2u l=9u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one unit
+xmu1 d1 nbias vss vss sg13_lv_nmos w=4u l=9u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 2 units
+xmu2 d2 nbias vss vss sg13_lv_nmos w=8u l=9u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u  ; 4 units
+xmu3 d3 nbias vss vss sg13_lv_nmos w=16u l=9u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u  ; 8 units
+xmu4 d4 nbias vss vss sg13_lv_nmos w=32u l=9u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u  ; 16 units
+xmuf df nbias vss vss sg13_lv_nmos w=2u l=9u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one unit
 xmsf outp vdda df vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same drop as the steering switches
 
 * trim steering
