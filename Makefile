@@ -2,7 +2,7 @@
 
 BUILD    := build
 RTL      := rtl/fine_sar_rule.sv rtl/sar_ctrl.sv
-COSIM    := $(BUILD)/cosim/adc_cosim.so $(BUILD)/cosim/cal_cosim.so
+COSIM    := $(BUILD)/cosim/adc_cosim.so $(BUILD)/cosim/cal_cosim.so $(BUILD)/cosim/interp_cosim.so
 IVERILOG := iverilog -g2012 -Wno-sensitivity-entire-vector
 
 .PHONY: all cosim test test-rtl test-measure signoff clean
@@ -28,6 +28,9 @@ $(BUILD)/cosim/cal_cosim.so: $(RTL) benches/logic/trip_search.sv benches/logic/c
 test: test-rtl test-measure
 
 RTL_TESTS := fine_rule ctrl trip_search
+
+$(BUILD)/cosim/interp_cosim.so: $(RTL) benches/logic/coarse_force.sv benches/logic/interp_cosim.v
+	$(call vlnggen,interp_cosim,$(RTL) benches/logic/coarse_force.sv benches/logic/interp_cosim.v)
 
 test-rtl: $(RTL_TESTS:%=$(BUILD)/tests/%.vvp)
 	for test in $(RTL_TESTS); do vvp -n $(BUILD)/tests/$$test.vvp > $(BUILD)/tests/$$test.log; tail -n 2 $(BUILD)/tests/$$test.log; done

@@ -3,6 +3,7 @@
 .include benches/supplies.inc
 .include circuits/adc_core.sp
 .include benches/controller.inc
+.model sar_ctrl d_cosim(simulation="$ROOT/build/cosim/adc_cosim.so" delay=0.3n)
 
 * levels change 30 ns after each clk_s edge, well after the sampling instant
 * (+0.1234, +0.0004, -0.3504, +0.85, -0.2, +0.55, -0.7123 V differential)

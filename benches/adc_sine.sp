@@ -2,6 +2,7 @@
 .include benches/supplies.inc
 .include circuits/adc_core.sp
 .include benches/controller.inc
+.model sar_ctrl d_cosim(simulation="$ROOT/build/cosim/adc_cosim.so" delay=0.3n)
 
 * -1 dBFS differential sine at 4.6875 MHz, 0.6 V common mode, 50 ohm source
 vsinp vinp_s 0 sin(0.6 0.35650 4.6875meg 0 0 0)

@@ -72,7 +72,7 @@ meas tran error_low find error at=19.95n
 meas tran error_high find error at=119.95n
 let track_error = 1000*(abs(error_low) + abs(error_high) + abs(abs(error_low) - abs(error_high)))/2
 echo "track_error_mv = $&track_error"
-rusage totaltime
+rusage time
 .endc
 
 .end

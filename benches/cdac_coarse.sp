@@ -97,6 +97,7 @@ echo "step16_mv = $&step16"
 meas tran top_end find v(top) at=89.9n
 let droop = abs(top_end - top_second)*1e6
 echo "top_droop_uv = $&droop"
+rusage time
 .endc
 
 .end

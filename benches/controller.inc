@@ -1,4 +1,4 @@
-* sar_ctrl through d_cosim, with its bridges: 0.3 ns clock-to-output, 100 ps edges
+* sar_ctrl through d_cosim (model sar_ctrl, given by the deck), with its bridges: 100 ps edges
 * The shim wires each vector MSB first, so the node lists below follow the wrapper's bit order.
 aclkin [clk_bit clk_s en cmpc cmpf] [d_clk_bit d_clk_s d_en d_cmpc d_cmpf] bridge_in
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p)
@@ -11,7 +11,6 @@ actrl [d_clk_bit d_clk_s d_en d_cmpc d_cmpf]
 +  d_pwr d_cal_valid d_done d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
 +  d_sp18 d_sp17 d_sp16 d_sp15 d_sp14 d_sp13 d_sp12 d_sp11 d_sp10 d_sp9 d_sp8 d_sp7 d_sp6 d_sp5 d_sp4
 +  d_sp3 d_sp2 d_sp1 d_sp0] sar_ctrl
-.model sar_ctrl d_cosim(simulation="$ROOT/build/cosim/adc_cosim.so" delay=0.3n)
 
 aout [d_cu16 d_cu15 d_cu14 d_cu13 d_cu12 d_cu11 d_cu10 d_cu9 d_cu8 d_cu7 d_cu6 d_cu5 d_cu4 d_cu3 d_cu2 d_cu1
 +  d_cl16 d_cl15 d_cl14 d_cl13 d_cl12 d_cl11 d_cl10 d_cl9 d_cl8 d_cl7 d_cl6 d_cl5 d_cl4 d_cl3 d_cl2 d_cl1

@@ -15,7 +15,7 @@ cw_nbias nbias 0 8f
 
 * pmos reference
 xmpsink pbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; half the diode, 5 uA
-xmpdiode pbias pbias vdda vdda sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; two fingers of the RA current sources
+xmpdiode pbias pbias vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4 as=1.84p ad=1.52p ps=14.1u pd=9.52u  ; four fingers of the RA current sources
 cw_pbias pbias 0 5f
 
 * power-down clamps

@@ -155,3 +155,87 @@ proc measure::worst_abs {values} {
   }
   return [list $worst $signed]
 }
+
+# Interpolated thresholds of the fine stage. Each record is {x v1 v2 v3 v4 v5 v6}: the input
+# position x in fine LSB above the lower residue's crossing, and the comparator input at
+# each step. A step-k node with NU connected units has its ideal threshold at
+# T = NU * 2^(6-k). The ideal path of x gives the node of each step. A node's threshold is
+# the zero of a straight line through its (x, v) samples; step-6 nodes share one slope
+# (every one connects 64 units), taken from the step-6 node that has two samples.
+# Returns a dict of threshold -> error in LSB.
+proc measure::interp_thresholds {records} {
+  set nodes [dict create]
+  foreach record $records {
+    if {[llength $record] != 7} {
+      error "record '$record' needs x and six comparator inputs"
+    }
+    foreach value $record {
+      if {![string is double -strict $value]} {
+        error "record '$record' is not numeric"
+      }
+    }
+    set x [lindex $record 0]
+    set nu 1
+    for {set k 1} {$k <= 6} {incr k} {
+      set threshold [expr {$nu * (1 << (6 - $k))}]
+      dict lappend nodes $threshold [list $x [lindex $record $k]]
+      if {$k < 6} {
+        set nu [expr {$x > $threshold ? 2 * $nu + 1 : 2 * $nu - 1}]
+      }
+    }
+  }
+
+  # the step-6 slope from a node with two samples
+  set slope6 {}
+  dict for {threshold samples} $nodes {
+    if {$threshold % 2 == 1 && [llength $samples] >= 2} {
+      lassign [measure::line_fit $samples] slope6
+      break
+    }
+  }
+  if {$slope6 eq "" || $slope6 == 0.0} {
+    error "no step-6 node with two samples for the slope"
+  }
+
+  set errors [dict create]
+  dict for {threshold samples} $nodes {
+    if {$threshold % 2 == 1} {
+      if {[llength $samples] >= 2} {
+        lassign [measure::line_fit $samples] slope intercept
+      } else {
+        lassign [lindex $samples 0] x v
+        set slope $slope6
+        set intercept [expr {$v - $slope6 * $x}]
+      }
+    } else {
+      if {[llength $samples] < 2} {
+        error "threshold $threshold has one sample"
+      }
+      lassign [measure::line_fit $samples] slope intercept
+    }
+    if {$slope <= 0.0} {
+      error "threshold $threshold has a comparator input that does not rise with the input"
+    }
+    dict set errors $threshold [expr {-$intercept / $slope - $threshold}]
+  }
+  return $errors
+}
+
+# Least-squares straight line through {x y} pairs: {slope intercept}.
+proc measure::line_fit {points} {
+  set count [llength $points]
+  set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+  foreach point $points {
+    lassign $point x y
+    set sx [expr {$sx + $x}]
+    set sy [expr {$sy + $y}]
+    set sxx [expr {$sxx + $x * $x}]
+    set sxy [expr {$sxy + $x * $y}]
+  }
+  set denominator [expr {$count * $sxx - $sx * $sx}]
+  if {$count < 2 || abs($denominator) < 1e-18} {
+    error "line fit needs two distinct points"
+  }
+  set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+  return [list $slope [expr {($sy - $slope * $sx) / $count}]]
+}

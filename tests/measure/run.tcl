@@ -98,5 +98,43 @@ check [expr {[near $worst 0.7 1e-12] && [near $signed -0.7 1e-12]}] "worst of th
 fails {measure::worst_abs {}} "no values"
 fails {measure::worst_abs {0.1 none}} "a garbled value"
 
+# interpolated thresholds: a linear comparator input per step with known threshold errors
+proc interp_records {shift slopes} {
+  set records {}
+  set positions {}
+  for {set j 1} {$j < 64} {incr j 2} { lappend positions $j }
+  lappend positions 31.5
+  foreach x $positions {
+    set record [list $x]
+    set nu 1
+    for {set k 1} {$k <= 6} {incr k} {
+      set threshold [expr {$nu * (1 << (6 - $k))}]
+      set actual [expr {$threshold + [apply $shift $threshold]}]
+      lappend record [expr {[lindex $slopes [expr {$k - 1}]] * ($x - $actual)}]
+      if {$k < 6} { set nu [expr {$x > $threshold ? 2 * $nu + 1 : 2 * $nu - 1}] }
+    }
+    lappend records $record
+  }
+  return $records
+}
+set slopes {0.02 0.05 0.09 0.2 0.35 0.7}
+set errors [measure::interp_thresholds [interp_records {{t} {expr {0.3}}} $slopes]]
+check [expr {[dict size $errors] == 63}] "63 thresholds found ([dict size $errors])"
+set all_near 1
+dict for {t e} $errors { if {![near $e 0.3 1e-9]} { set all_near 0 } }
+check $all_near "a common shift of 0.3 LSB on every threshold"
+set errors [measure::interp_thresholds [interp_records {{t} {expr {$t == 16 ? 0.25 : ($t == 47 ? -0.15 : 0.0)}}} $slopes]]
+check [expr {[near [dict get $errors 16] 0.25 1e-9] && [near [dict get $errors 47] -0.15 1e-9]
+             && [near [dict get $errors 17] 0.0 1e-9]}] "even and odd threshold errors recovered"
+set falling {}
+foreach record [interp_records {{t} {expr {0.0}}} $slopes] {
+  set row [list [lindex $record 0]]
+  foreach v [lrange $record 1 end] { lappend row [expr {-$v}] }
+  lappend falling $row
+}
+fails {measure::interp_thresholds $falling} "a comparator input of the wrong sign"
+fails {measure::interp_thresholds [lrange [interp_records {{t} {expr {0.0}}} $slopes] 0 end-1]} "a record without the step-6 slope"
+fails {measure::interp_thresholds {{1 2 3}}} "a short record"
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,32 @@
+// d_cosim wrapper of the interp bench: sar_ctrl with its coarse decisions forced to one
+// code, so the fine stage spans the whole 2L range. Ports as in adc_cosim; cmp_coarse is unused.
+module interp_cosim (
+  input  wire [4:0]  in_vec,     // clk_bit clk_s en cmp_coarse cmp_fine
+  output wire [31:0] out_a,
+  output wire [31:0] out_b,
+  output wire [31:0] out_c
+);
+
+  wire        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid;
+  wire [5:0]  up, dn, cmp_trim;
+  wire [15:0] conn_u, conn_l;
+  wire [4:0]  ra_trim;
+  wire [9:0]  code;
+  wire        forced;
+
+  coarse_force #(.CODE(5'd15)) force_code (.clk_cmp(clk_cmp_coarse), .tsw(tsw), .cmp_coarse(forced));
+
+  sar_ctrl ctrl (
+    .clk_bit (in_vec[4]), .clk_s (in_vec[3]), .en (in_vec[2]),
+    .cmp_coarse (forced), .cmp_fine (in_vec[0]),
+    .pwr (pwr), .trk (trk), .tsw (tsw), .rsw (rsw), .up (up), .dn (dn),
+    .clk_cmp_coarse (clk_cmp_coarse), .clk_cmp_fine (clk_cmp_fine),
+    .su (su), .sl (sl), .vsw (vsw), .eq (eq), .conn_u (conn_u), .conn_l (conn_l),
+    .ra_trim (ra_trim), .cmp_trim (cmp_trim), .code (code), .done (done), .cal_valid (cal_valid)
+  );
+
+  assign out_a = {conn_u, conn_l};
+  assign out_b = {trk, tsw, rsw, up, dn, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, ra_trim, cmp_trim};
+  assign out_c = {pwr, cal_valid, done, code, 19'd0};
+
+endmodule
