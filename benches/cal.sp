@@ -64,7 +64,7 @@ vclks clk_s 0 0
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
-.tran 0.1n 2.45u uic
+.tran 0.1n 2.0u uic
 .save v(cal_valid) v(report) v(vos) v(active) v(rc4) v(rc3) v(rc2) v(rc1) v(rc0)
 + v(cc5) v(cc4) v(cc3) v(cc2) v(cc1) v(cc0)
 
@@ -86,8 +86,8 @@ meas tran cc3 find v(cc3) at=$&t_code
 meas tran cc2 find v(cc2) at=$&t_code
 meas tran cc1 find v(cc1) at=$&t_code
 meas tran cc0 find v(cc0) at=$&t_code
-let ra_trim_code = (rc4 > 0.5) * 16 + (rc3 > 0.5) * 8 + (rc2 > 0.5) * 4 + (rc1 > 0.5) * 2 + (rc0 > 0.5)
-let cmp_trim_code = (cc5 > 0.5) * 32 + (cc4 > 0.5) * 16 + (cc3 > 0.5) * 8 + (cc2 > 0.5) * 4 + (cc1 > 0.5) * 2 + (cc0 > 0.5)
+let ra_trim_code = (rc4 gt 0.5) * 16 + (rc3 gt 0.5) * 8 + (rc2 gt 0.5) * 4 + (rc1 gt 0.5) * 2 + (rc0 gt 0.5)
+let cmp_trim_code = (cc5 gt 0.5) * 32 + (cc4 gt 0.5) * 16 + (cc3 gt 0.5) * 8 + (cc2 gt 0.5) * 4 + (cc1 gt 0.5) * 2 + (cc0 gt 0.5)
 echo "ra_trim_code = $&ra_trim_code"
 echo "cmp_trim_code = $&cmp_trim_code"
 

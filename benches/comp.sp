@@ -37,9 +37,10 @@ ccoarse_n cinn 0 1.65p
 xcoarse cinp cinn clk coutp vdda 0 comp_coarse
 cload_c coutp 0 5f
 
-* noise copy at code 32, clock high
-* The inductors hold dp and dn at vdda, which is the start of integration with the pair in saturation.
-vnclk nclk 0 {vdd}
+* noise copy at code 32
+* Its clock is raised only for the noise run. The inductors then hold dp and dn at vdda, which is
+* the start of integration with the pair in saturation.
+vnclk nclk 0 0
 vnp ninp 0 dc 0.9 ac 1
 vnn ninn 0 0.9
 xnoise ninp ninn nclk noutp 0 0 0 0 0 vdda vdda 0 comp_fine
@@ -124,9 +125,10 @@ alter vcp dc = $&vp
 alter vcn dc = $&vn
 tran 5p 10n
 let lcm = (v(xfine.lp) + v(xfine.ln))/2
+let vlatch = vddv - 0.4
 meas tran tf trig v(clk) val=$&vddv/2 rise=2 targ v(outp) val=$&vddv/2 rise=1 td=7n
 meas tran tc trig v(clk) val=$&vddv/2 rise=2 targ v(coutp) val=$&vddv/2 rise=1 td=7n
-meas tran tint trig v(clk) val=$&vddv/2 rise=2 targ lcm val=$&vddv-0.4 fall=2
+meas tran tint trig v(clk) val=$&vddv/2 rise=2 targ lcm val=$&vlatch fall=2
 let fine_ns = tf*1e9
 let coarse_ns = tc*1e9
 echo "fine_tdec_ns = $&fine_ns"
@@ -135,12 +137,14 @@ set tint_s = "$&tint"
 destroy all
 
 * noise estimate: pair density over the integration time
+delete all
+alter vnclk dc = $vdd_v
 noise v(xnoise.dp, xnoise.dn) vnp lin 2 1g 1.1g
+setplot previous
 let sv = inoise_spectrum[0]
 let sigma_mv = sv*sqrt(1/(2*$tint_s))*1000
 let sv_nv = sv*1e9
 echo "fine_noise_density_nv = $&sv_nv"
 echo "fine_noise_est_mv = $&sigma_mv"
-rusage totaltime
 .endc
 .end

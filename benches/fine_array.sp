@@ -91,6 +91,7 @@ xdut rap ran topp topn vcm su sl cu1 cu2 cu3 cu4 cu5 cu6 cu7 cu8 cu9 cu10 cu11 c
 vclk clk_src 0 pulse(0 {vdd} 2.8n 0.1n 0.1n 2.4n 5n)
 rclk clk_src clk 100
 xcmp topp topn clk outp 0 0 0 0 0 vdda vdda 0 comp_fine
+cload outp 0 5f
 
 .options method=gear reltol=1e-4
 .control
@@ -263,12 +264,6 @@ if set_2_6 > worst
   let worst = set_2_6
 end
 echo "fine_settle_lsb = $&worst"
-let amax = max(vecmax(att_0_1), vecmax(att_1_1))
-let amax = max(vecmax(att_0_2), vecmax(att_1_2))
-let amax = max(vecmax(att_0_3), vecmax(att_1_3))
-let amax = max(vecmax(att_0_4), vecmax(att_1_4))
-let amax = max(vecmax(att_0_5), vecmax(att_1_5))
-let amax = max(vecmax(att_0_6), vecmax(att_1_6))
 let spread = 0
 let a0 = att_0_1
 let a1 = att_1_1
@@ -404,6 +399,5 @@ echo "fine_top_parasitic_ff = $&cpar_ff"
 echo "fine_att_spread_pct = $&spread"
 meas tran cm_end find vc at=89n
 echo "fine_top_cm_v = $&cm_end"
-rusage totaltime
 .endc
 .end

@@ -20,7 +20,7 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* differential input, 2L step at 400 ns
+* differential input on the coarse top-plate capacitance, 2L step at 400 ns
 vdiff diff 0 dc 0 pwl(0 -0.05 400n -0.05 400.05n 0.05)
 einp srcp cm diff 0 0.5
 einn srcn cm diff 0 -0.5
@@ -32,7 +32,9 @@ xcinn inn vss cap_cmim w=32.66u l=32.66u
 xbias ibias en nbias pbias vdda vss bias
 xdut inp inn outp outn nbias pbias t0 t1 t2 t3 t4 vdda vss ra
 
-* fine array estimate, sampling switch and sub-array
+* fine array estimate, closed pmos sampling switch and one sub-array
+* The 24 um switch is about 350 ohm at the ss_cold output level, near what the
+* fine array needs there to settle its own share in time.
 xswp loadp vss outp vdda sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u
 xswn loadn vss outn vdda sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u
 xclp cm loadp cap_cmim w=19.32u l=19.32u
@@ -73,9 +75,9 @@ echo "gain_ratio_50mv = $&ratio50"
 echo "gain_ratio_75mv = $&ratio75"
 echo "margin_mv = $&margin"
 echo "output_cm_v = $&vocm"
-echo "ratios n75 $&rn75 n50 $&rn50 p50 $&rp50 p75 $&rp75"
+echo "ratios at -75 $&rn75, -50 $&rn50, +50 $&rp50, +75 $&rp75"
 
-* trim
+* trim codes 16, 0 and 31
 op
 let off = v(outp) - v(outn)
 alter vt4 dc=0
@@ -103,9 +105,11 @@ if reachn < reachp
   let reach = reachn
 end
 let step = (off31 - off0) / 31 / gain0 * 1000
+let offset = off16 / gain0 * 1000
+echo "offset_mv = $&offset"
 echo "trim_reach_mv = $&reach"
 echo "trim_step_mv = $&step"
-echo "trim reach pos $&reachp neg $&reachn"
+echo "trim reach up $&reachp, down $&reachn"
 alter vt3 dc=0
 alter vt2 dc=0
 alter vt1 dc=0
@@ -120,6 +124,9 @@ meas tran ioff avg i(vdda) from=20n to=50n
 meas tran ion avg i(vdda) from=350n to=400n
 meas tran vbias avg v(ibias) from=350n to=400n
 meas tran vfinal avg vl from=470n to=480n
+meas tran vstart avg vl from=390n to=400n
+let vup = 0.99 * vstart
+meas tran tup when vl=vup cross=last from=50n to=400n
 meas tran v225 find vl at=422.5n
 meas tran v406 find vl at=406n
 meas tran v415 find vl at=415n
@@ -129,6 +136,8 @@ let tau = 9 / ln(abs(v406 - vfinal) / abs(v415 - vfinal))
 let current = -ion * 1e6
 let currentoff = -ioff * 1e6
 let power = (-ion * vsup + vbias * 10u) * 1000
+let startup = (tup - 50n) * 1e9
+echo "startup_ns = $&startup"
 echo "settle_error_mv = $&err"
 echo "tau_ns = $&tau"
 echo "current_ua = $&current"

@@ -17,17 +17,19 @@ xm_top top tsw_b vcm vdda sg13_lv_pmos w=12u l=0.25u ng=4
 * late reference enable
 * rsw rises through the delay chain but falls at once, so the references connect only after
 * the input switches have opened and disconnect before they close again.
-xm_rdelay1_n rdelay1 rsw vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-+ as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long L for delay
-xm_rdelay1_p rdelay1 rsw vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1
-+ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ long L for delay
-xm_rdelay2_n rdelay2 rdelay1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1
-+ as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ long L for delay
-xm_rdelay2_p rdelay2 rdelay1 vdda vdda sg13_lv_pmos w=0.6u l=0.5u ng=1
-+ as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ long L for delay
-xm_rlate_b_na rlate_b rsw m_rlate_b_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_rdelay1_n rdelay1 rsw vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, sets the delay
+xm_rdelay1_p rdelay1 rsw vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, sets the delay
+xc_rdelay1 rdelay1 vss cap_cmim w=2.55u l=2.55u  $ 10 fF delay load
+xm_rdelay2_n rdelay2 rdelay1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
++ as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ minimum, sets the delay
+xm_rdelay2_p rdelay2 rdelay1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ minimum, sets the delay
+xc_rdelay2 rdelay2 vss cap_cmim w=2.55u l=2.55u  $ 10 fF delay load
+xm_rlate_b_na rlate_b rsw rlate_b_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fans out to five NOR gates
-xm_rlate_b_nb m_rlate_b_mid rdelay2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_rlate_b_nb rlate_b_mid rdelay2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fans out to five NOR gates
 xm_rlate_b_pa rlate_b rsw vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fans out to five NOR gates
@@ -51,9 +53,9 @@ xm_u16_2_n u16_i u16_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives two gates
 xm_u16_2_p u16_i u16_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives two gates
-xm_pa16_na pa16 rlate m_pa16_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_pa16_na pa16 rlate pa16_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 16-unit pMOS
-xm_pa16_nb m_pa16_mid d16_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_pa16_nb pa16_mid d16_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 16-unit pMOS
 xm_pa16_pa pa16 rlate vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 16-unit pMOS
@@ -63,13 +65,13 @@ xm_na16_na na16 rlate_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 16-unit nMOS
 xm_na16_nb na16 d16_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 16-unit nMOS
-xm_na16_pa m_na16_mid rlate_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xm_na16_pa na16_mid rlate_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 16-unit nMOS
-xm_na16_pb na16 d16_b m_na16_mid vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xm_na16_pb na16 d16_b na16_mid vdda sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 16-unit nMOS
-xm_pb16_na pb16 rlate m_pb16_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_pb16_na pb16 rlate pb16_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 16-unit pMOS
-xm_pb16_nb m_pb16_mid u16_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_pb16_nb pb16_mid u16_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 16-unit pMOS
 xm_pb16_pa pb16 rlate vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives 16-unit pMOS
@@ -79,9 +81,9 @@ xm_nb16_na nb16 rlate_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 16-unit nMOS
 xm_nb16_nb nb16 u16_i vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 16-unit nMOS
-xm_nb16_pa m_nb16_mid rlate_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xm_nb16_pa nb16_mid rlate_b vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 16-unit nMOS
-xm_nb16_pb nb16 u16_i m_nb16_mid vdda sg13_lv_pmos w=2u l=0.13u ng=1
+xm_nb16_pb nb16 u16_i nb16_mid vdda sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ drives 16-unit nMOS
 
 * group 16: bottom-plate switches
@@ -145,9 +147,9 @@ xm_u8_2_n u8_i u8_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives two gates
 xm_u8_2_p u8_i u8_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ drives two gates
-xm_pa8_na pa8 rlate m_pa8_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm_pa8_na pa8 rlate pa8_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 8-unit pMOS
-xm_pa8_nb m_pa8_mid d8_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm_pa8_nb pa8_mid d8_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 8-unit pMOS
 xm_pa8_pa pa8 rlate vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 8-unit pMOS
@@ -157,13 +159,13 @@ xm_na8_na na8 rlate_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 8-unit nMOS
 xm_na8_nb na8 d8_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 8-unit nMOS
-xm_na8_pa m_na8_mid rlate_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
+xm_na8_pa na8_mid rlate_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
 + as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ drives 8-unit nMOS
-xm_na8_pb na8 d8_b m_na8_mid vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
+xm_na8_pb na8 d8_b na8_mid vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
 + as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ drives 8-unit nMOS
-xm_pb8_na pb8 rlate m_pb8_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm_pb8_na pb8 rlate pb8_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 8-unit pMOS
-xm_pb8_nb m_pb8_mid u8_i vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xm_pb8_nb pb8_mid u8_i vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 8-unit pMOS
 xm_pb8_pa pb8 rlate vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 8-unit pMOS
@@ -173,9 +175,9 @@ xm_nb8_na nb8 rlate_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 8-unit nMOS
 xm_nb8_nb nb8 u8_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 8-unit nMOS
-xm_nb8_pa m_nb8_mid rlate_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
+xm_nb8_pa nb8_mid rlate_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
 + as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ drives 8-unit nMOS
-xm_nb8_pb nb8 u8_i m_nb8_mid vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
+xm_nb8_pb nb8 u8_i nb8_mid vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
 + as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ drives 8-unit nMOS
 
 * group 8: bottom-plate switches
@@ -223,9 +225,9 @@ xm_u4_2_n u4_i u4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives two gates
 xm_u4_2_p u4_i u4_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives two gates
-xm_pa4_na pa4 rlate m_pa4_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pa4_na pa4 rlate pa4_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 4-unit pMOS
-xm_pa4_nb m_pa4_mid d4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pa4_nb pa4_mid d4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 4-unit pMOS
 xm_pa4_pa pa4 rlate vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 4-unit pMOS
@@ -235,13 +237,13 @@ xm_na4_na na4 rlate_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 4-unit nMOS
 xm_na4_nb na4 d4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 4-unit nMOS
-xm_na4_pa m_na4_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_na4_pa na4_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 4-unit nMOS
-xm_na4_pb na4 d4_b m_na4_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_na4_pb na4 d4_b na4_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 4-unit nMOS
-xm_pb4_na pb4 rlate m_pb4_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pb4_na pb4 rlate pb4_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 4-unit pMOS
-xm_pb4_nb m_pb4_mid u4_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pb4_nb pb4_mid u4_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 4-unit pMOS
 xm_pb4_pa pb4 rlate vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 4-unit pMOS
@@ -251,9 +253,9 @@ xm_nb4_na nb4 rlate_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 4-unit nMOS
 xm_nb4_nb nb4 u4_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 4-unit nMOS
-xm_nb4_pa m_nb4_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_nb4_pa nb4_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 4-unit nMOS
-xm_nb4_pb nb4 u4_i m_nb4_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_nb4_pb nb4 u4_i nb4_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 4-unit nMOS
 
 * group 4: bottom-plate switches
@@ -293,9 +295,9 @@ xm_u2_2_n u2_i u2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives two gates
 xm_u2_2_p u2_i u2_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives two gates
-xm_pa2_na pa2 rlate m_pa2_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pa2_na pa2 rlate pa2_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit pMOS
-xm_pa2_nb m_pa2_mid d2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pa2_nb pa2_mid d2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit pMOS
 xm_pa2_pa pa2 rlate vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 2-unit pMOS
@@ -305,13 +307,13 @@ xm_na2_na na2 rlate_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit nMOS
 xm_na2_nb na2 d2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit nMOS
-xm_na2_pa m_na2_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_na2_pa na2_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 2-unit nMOS
-xm_na2_pb na2 d2_b m_na2_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_na2_pb na2 d2_b na2_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 2-unit nMOS
-xm_pb2_na pb2 rlate m_pb2_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pb2_na pb2 rlate pb2_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit pMOS
-xm_pb2_nb m_pb2_mid u2_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pb2_nb pb2_mid u2_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit pMOS
 xm_pb2_pa pb2 rlate vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 2-unit pMOS
@@ -321,9 +323,9 @@ xm_nb2_na nb2 rlate_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit nMOS
 xm_nb2_nb nb2 u2_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit nMOS
-xm_nb2_pa m_nb2_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_nb2_pa nb2_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 2-unit nMOS
-xm_nb2_pb nb2 u2_i m_nb2_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_nb2_pb nb2 u2_i nb2_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 2-unit nMOS
 
 * group 2: bottom-plate switches
@@ -359,9 +361,9 @@ xm_utem_2_n utem_i utem_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives two gates
 xm_utem_2_p utem_i utem_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives two gates
-xm_patem_na patem rlate m_patem_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_patem_na patem rlate patem_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit pMOS
-xm_patem_nb m_patem_mid dtem_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_patem_nb patem_mid dtem_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit pMOS
 xm_patem_pa patem rlate vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 2-unit pMOS
@@ -371,13 +373,13 @@ xm_natem_na natem rlate_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit nMOS
 xm_natem_nb natem dtem_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit nMOS
-xm_natem_pa m_natem_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_natem_pa natem_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 2-unit nMOS
-xm_natem_pb natem dtem_b m_natem_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_natem_pb natem dtem_b natem_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 2-unit nMOS
-xm_pbtem_na pbtem rlate m_pbtem_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pbtem_na pbtem rlate pbtem_mid vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit pMOS
-xm_pbtem_nb m_pbtem_mid utem_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xm_pbtem_nb pbtem_mid utem_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit pMOS
 xm_pbtem_pa pbtem rlate vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ drives 2-unit pMOS
@@ -387,9 +389,9 @@ xm_nbtem_na nbtem rlate_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit nMOS
 xm_nbtem_nb nbtem utem_i vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ drives 2-unit nMOS
-xm_nbtem_pa m_nbtem_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_nbtem_pa nbtem_mid rlate_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 2-unit nMOS
-xm_nbtem_pb nbtem utem_i m_nbtem_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+xm_nbtem_pb nbtem utem_i nbtem_mid vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
 + as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ drives 2-unit nMOS
 
 * group tem: bottom-plate switches

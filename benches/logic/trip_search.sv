@@ -46,7 +46,8 @@ module trip_search (
     end else begin
       cycle  <= cycle + 1'b1;
       report <= 1'b0;
-      if (cycle == 3'd7) begin
+      if (cycle == 3'd5) begin
+        cycle <= '0;
         if (bit_index == 4'd10) begin
           // report cycle done: next phase
           if (phase == 2'd3) begin
@@ -75,11 +76,11 @@ module trip_search (
   wire trial = active && bit_index != 4'd10;
 
   assign offset_code = code;
-  assign su      = trial && cycle < 3'd4;
-  assign sl      = trial && cycle < 3'd4;
-  assign vsw     = !(trial && cycle >= 3'd5);
-  assign eq      = !(trial && cycle >= 3'd6);
-  assign clk_en  = trial && cycle == 3'd7;
+  assign su      = trial && cycle < 3'd3;
+  assign sl      = trial && cycle < 3'd3;
+  assign vsw     = !(trial && cycle >= 3'd3);
+  assign eq      = !(trial && cycle >= 3'd4);
+  assign clk_en  = trial && cycle == 3'd5;
   assign ra_trim  = phase == 2'd0 ? 5'd16 : ra_cal;
   assign cmp_trim = phase == 2'd0 ? 6'd32 : cmp_cal;
 
@@ -87,7 +88,7 @@ module trip_search (
   always_comb begin
     conn_u = '0;
     conn_l = '0;
-    if (trial && cycle == 3'd7) begin
+    if (trial && cycle == 3'd5) begin
       case (phase)
         2'd2: begin conn_u = 16'h0001; conn_l = 16'h0001; end
         2'd3: begin conn_u = 16'h0001; conn_l = 16'h0003; end

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it
+by hand: headroom and range at the worst corner, the sequences of the controller, the
+noise and offset budgets, and the CPU time of the longest runs. Each finding below was
+fixed in the plan before design started. The status column says what the current
+database shows for it; figures name their run and say whether they come from the
+schematic or the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - DR1
+     - high
+     - The fine SAR added the next binary group of one sub-array at each step. That is not
+       a binary search: at +20 mV the weights visited were 1/2, 1/4, 5/8, 5/16, 21/32,
+       21/64 and the code came out 7 LSB low; only 18 of the 64 fine codes could occur.
+     - Step k takes (NU, NL) to (2NU + 1, 2NL - 1) or (2NU - 1, 2NL + 1). Each sub-array is
+       built as step banks of 1, 2, 2+2, 2+2+4, 2+2+4+8 and 2+2+4+8+16 units. The rule is
+       one RTL module (``fine_sar_rule``) that the controller and the interp bench share.
+     - ``tb_fine_rule`` walks 512 positions across the fine range through the rule and an
+       ideal array and checks every code and that all 64 codes occur in order: passes.
+       ``interp`` runs the rule on transistors.
+   * - DR2
+     - high
+     - With 25 fF coarse units the mid-scale junction had a DNL sigma of 0.31 LSB, and the
+       interpolation bend, which peaks where the coarse junctions sit, doubles there. The
+       worst of 20 seeds came out at 0.75 to 1.0 LSB against 0.7.
+     - Coarse units of 50 fF (two 25 fF halves). RA source degeneration near gm Rs = 1
+       holds the bend to 0.1 LSB at every corner.
+     - Model DNL over 20 seeds and the ideal-capacitor model test: not built yet (pending).
+       ``ra`` gives the gain ratios that set the bend.
+   * - DR3
+     - medium
+     - At ss_cold, with 0.38 V across the loads, the pair left saturation at a 2L residue,
+       and with worst-case rppd and MIM the RA time constant was 3.0 ns against 2.7 ns.
+     - pMOS sources carry about 40% of the pair current, so the loads drop under 0.3 V.
+       The residue phases are 25 and 22.5 ns and the tail is about 210 uA.
+     - ``ra`` at every corner: pair margin (own row, 50 mV) and settling error (own row).
+   * - DR4
+     - medium
+     - Fixed charge on the fine top plates is calibrated with 126 units connected but
+       decided with 2 at step 1, so a small switch-charge mismatch or comparator residual
+       lands as 0.2 to 0.8 LSB on every mid-bin code.
+     - Both sub-arrays are sampled by their bottom switches with the top plates held. The
+       vcm switches and then the equaliser open last, when the top node is small. The
+       fine comparator has its own 6-bit trim, searched first with three votes a trial.
+     - ``cal`` bisects the whole-array trip point and the trip points with only the step-1
+       and step-2 groups connected (own row ``step_shift``, 0.1 LSB).
+   * - DR5
+     - high
+     - The fine half of a conversion waited for the next clk_s, so a lone or last sample
+       never gave its code and the first conversion after calibration gave a code for no
+       sample.
+     - Each conversion runs its 27 cycles whatever clk_s does. A clk_s edge is taken from
+       cycle 20 of the conversion before. done rises only for a sample taken.
+     - ``tb_ctrl``: single shot, six samples then stop, clk_s at 1 and 10 MHz giving the
+       same code, an early clk_s edge ignored, codes only for edges after calibration:
+       passes. ``adc_dc`` gets its last level with no further clk_s edge.
+   * - DR6
+     - medium
+     - TEM moved on the edge that sampled CDAC_U, so 100 ps of skew put 3 to 8 mV into the
+       upper residue. At the end of phase L the step-1 connection could close before
+       CDAC_L opened and short the RA outputs.
+     - CDAC_U opens half a cycle before TEM moves. CDAC_L, the vcm switches, the equaliser
+       and the step-1 connection follow on separate half cycles. The coarse comparator is
+       not clocked in the residue phases.
+     - ``tb_ctrl`` checks the order and the half-cycle spacing of these events and that no
+       coarse comparator clock falls in the residue phases: passes.
+   * - DR7
+     - medium
+     - A low pulse on en shorter than a bit cycle cleared cal_valid and the bias, but the
+       synchroniser missed it, so no calibration ran and the ADC stayed dead.
+     - en low resets the synchroniser, sequencer and trims asynchronously and powers the
+       analog part down. Release goes through the synchroniser.
+     - ``tb_ctrl`` (Icarus): en low pulses of 0.5, 2, 4.9 and 7 ns at seeded random phases,
+       each followed by a full calibration and a correct code, with no unknown output in
+       reset: passes.
+   * - DR8
+     - medium
+     - The trim search floored, leaving up to a whole 1 mV step, and a bias-derived step
+       shrank at ss_cold so the reach fell under the pre-calibration limit.
+     - The RA search rounds: after five trials one more decision is taken with CDAC_U
+       sampled at the code and CDAC_L one step above, which decides at half a step. The
+       trim current comes from the tail. Reach at least 14 mV at every corner.
+     - ``tb_ctrl`` checks the rounded RA code against an ideal front end: passes. ``cal``
+       at every corner and over 20 seeds gives the offsets before and after calibration.
+       Runs with added offsets from 0.05 to 0.95 mV are not built yet (pending).
+   * - DR9
+     - medium
+     - At ff_hot with the input at 1.0 V the boosted gate reached 2.2 V, and at turn-off the
+       cascode carried full current at 1.7 to 2.2 V, above the 1.5 V rating.
+     - A protective cascode and a two-step discharge of the boosted gate. The input pins'
+       absolute range is 0 to 1.1 V.
+     - ``bootstrap`` at every corner with the input at 1.0 and 1.1 V: largest terminal
+       voltage of any device (own row, 1.5 V).
+   * - DR10
+     - medium
+     - At 10 to 20 CPU seconds a sample period, slow-ramp trip points made the cal bench
+       alone take 22 to 44 minutes on 8 cores.
+     - Trip points by bisection inside one run. Slow ramps only as make targets.
+     - CI prints the CPU seconds of every bench run. The README records the figures.

@@ -1,0 +1,17 @@
+# comp_fine: integration noise
+
+## Symptom
+
+The first comp_fine (4 um wide tail switch, 30 fF on each integration node) gave a noise estimate of 0.83 mV rms at tt, eight times the target.
+
+## Cause
+
+The wide tail ran the pair at about 200 uA a side with a large overdrive, so its gm/Id was low and the integration lasted only 0.28 ns. The first estimate was also taken at the latch's balance point, where the pair sits in triode and the latch devices add their own noise, which overstated it.
+
+## Fix
+
+The tail is now 1 um wide, which limits the integration current, and each integration node carries a 60 fF MOS load. The estimate is now taken with the pair in saturation at the start of integration (dp and dn held at vdda by bench inductors) and divided over the measured integration time. At tt this gives 0.14 mV rms with a decision time of 1.0 ns at 0.1 mV. This is a .noise estimate, not a transient noise result.
+
+## Side effect on the testbench
+
+The noise copy first ran with its clock high through every bisection transient, and each 9.5 ns transient then took about 11 s. Its clock is now raised only for the noise run.
