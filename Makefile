@@ -5,7 +5,7 @@ RTL      := rtl/fine_sar_rule.sv rtl/sar_ctrl.sv
 COSIM    := $(BUILD)/cosim/adc_cosim.so $(BUILD)/cosim/cal_cosim.so $(BUILD)/cosim/interp_cosim.so
 IVERILOG := iverilog -g2012 -Wno-sensitivity-entire-vector
 
-.PHONY: all cosim test test-rtl test-measure signoff clean
+.PHONY: all cosim test test-rtl test-measure sine signoff clean
 
 all: cosim
 
@@ -50,6 +50,14 @@ $(BUILD)/tests/trip_search.vvp: benches/logic/trip_search.sv tests/rtl/tb_trip_s
 
 test-measure:
 	tclsh tests/measure/run.tcl
+
+# the main job: the whole ADC on transistors converting a sine record at the typical corner
+SINE_RUN := $(BUILD)/signoff/adc.sim.adc_sine/spec/adc_sine/tt
+
+sine: cosim
+	signoff sim signoff/adc.toml adc_sine --corner tt --samples 0
+	@echo "codes (sample code):"
+	@cat $(SINE_RUN)/codes.txt
 
 signoff: cosim
 	signoff run signoff/adc.toml

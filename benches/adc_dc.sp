@@ -30,6 +30,8 @@ ren en_s en 50
 
 .control
 run
+* before any redirected echo, which silences rusage
+rusage totaltime
 shell rm -f levels.txt
 meas tran t_cal when v(cal_valid)=0.5 rise=1
 echo "cal_ns = $&t_cal"
@@ -47,6 +49,5 @@ while k <= 7
   echo "$&vin_now $&code_now" >> levels.txt
   let k = k + 1
 end
-rusage totaltime
 .endc
 .end

@@ -23,6 +23,8 @@ ren en_s en 50
 
 .control
 run
+* before any redirected echo, which silences rusage
+rusage totaltime
 meas tran t_cal when v(cal_valid)=0.5 rise=1
 echo "cal_ns = $&t_cal"
 
@@ -47,6 +49,5 @@ meas tran v_supply avg v(vsup_s) from=$&t_cal to=$&t_last
 let power = abs(i_vdda) * v_supply + abs(i_refp) * 1.0 + abs(i_refn) * 0.2 + abs(i_cm) * 0.9 + 10u * v_supply
 let analog_power_mw = power * 1e3
 echo "analog_power_mw = $&analog_power_mw"
-rusage totaltime
 .endc
 .end

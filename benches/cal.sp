@@ -70,6 +70,8 @@ ren en_s en 50
 
 .control
 run
+* before any redirected echo, which silences rusage
+rusage totaltime
 shell rm -f trips.txt
 meas tran t_cal when v(cal_valid)=0.5 rise=1
 let cal_periods = (t_cal - 20n) / 100n
@@ -101,6 +103,5 @@ while k <= 4
   echo "$&k $&trip" >> trips.txt
   let k = k + 1
 end
-rusage totaltime
 .endc
 .end

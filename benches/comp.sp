@@ -52,17 +52,17 @@ lhold_n vdda xnoise.dn 1
 save inp inn outp cinp cinn coutp clk xfine.lp xfine.ln
 set vdd_v = "$&vddv"
 
-* fine trip point at codes 0, 32 and 63
-foreach code 0 63 32
+* fine trip point at codes 0, 31, 32 and 63
+foreach code 0 63 31 32
   let c = $code
   foreach bit 0 1 2 3 4 5
     let b = floor(c/2^$bit) - 2*floor(c/2^($bit+1))
     let tv = b*vddv
     alter vt$bit dc = $&tv
   end
-  set lo = -25m
-  set hi = 25m
-  repeat 12
+  set lo = -40m
+  set hi = 40m
+  repeat 13
     let mid = ($lo + $hi)/2
     let vp = 0.9 + mid/2
     let vn = 0.9 - mid/2
@@ -83,14 +83,17 @@ end
 let trip0 = $trip_0
 let trip32 = $trip_32
 let trip63 = $trip_63
+let trip31 = $trip_31
 let trip32_mv = trip32*1000
 let trim_lo = -(trip0 - trip32)*1000
 let trim_hi = -(trip63 - trip32)*1000
 let trim_step = (trim_hi - trim_lo)/63
+let msb_step = -(trip32 - trip31)*1000/trim_step
 echo "fine_trip_c32_mv = $&trip32_mv"
 echo "fine_trim_lo_mv = $&trim_lo"
 echo "fine_trim_hi_mv = $&trim_hi"
 echo "fine_trim_step_mv = $&trim_step"
+echo "fine_trim_msb_step_lsb = $&msb_step"
 
 * coarse trip point
 set lo = -25m

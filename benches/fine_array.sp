@@ -4,10 +4,11 @@ vdda vdda 0 {vdd}
 vcm vcm_src 0 0.9
 rcm vcm_src vcm 50
 
-* residue source, output common mode of the RA
+* residue source at the RA output common mode
+* Conversion i samples Vu then Vl and runs one fixed path of (NU, NL).
 .param ra_cm={vdd-0.3}
-vrap rap_src 0 pwl(0 {ra_cm+-0.125} 27.5n {ra_cm+-0.125} 27.7n {ra_cm+0.075} 95n {ra_cm+0.075} 95.2n {ra_cm+-0.06} 127.5n {ra_cm+-0.06} 127.7n {ra_cm+0.14} 195n {ra_cm+0.14} 195.2n {ra_cm+-0.15} 227.5n {ra_cm+-0.15} 227.7n {ra_cm+0.05})
-vran ran_src 0 pwl(0 {ra_cm--0.125} 27.5n {ra_cm--0.125} 27.7n {ra_cm-0.075} 95n {ra_cm-0.075} 95.2n {ra_cm--0.06} 127.5n {ra_cm--0.06} 127.7n {ra_cm-0.14} 195n {ra_cm-0.14} 195.2n {ra_cm--0.15} 227.5n {ra_cm--0.15} 227.7n {ra_cm-0.05})
+vrap rap_src 0 pwl(0 {ra_cm-0.125} 27.5n {ra_cm-0.125} 27.7n {ra_cm+0.075} 95n {ra_cm+0.075} 95.2n {ra_cm-0.06} 127.5n {ra_cm-0.06} 127.7n {ra_cm+0.14} 195n {ra_cm+0.14} 195.2n {ra_cm-0.15} 227.5n {ra_cm-0.15} 227.7n {ra_cm+0.05})
+vran ran_src 0 pwl(0 {ra_cm+0.125} 27.5n {ra_cm+0.125} 27.7n {ra_cm-0.075} 95n {ra_cm-0.075} 95.2n {ra_cm+0.06} 127.5n {ra_cm+0.06} 127.7n {ra_cm-0.14} 195n {ra_cm-0.14} 195.2n {ra_cm+0.15} 227.5n {ra_cm+0.15} 227.7n {ra_cm-0.05})
 rrap rap_src rap 2k
 rran ran_src ran 2k
 
@@ -100,114 +101,117 @@ tran 20p 300n
 let vd = v(topp) - v(topn)
 let vc = (v(topp) + v(topn))/2
 let unit = 8f
+
+* Attenuation is the top differential over -(NU*Vu + NL*Vl)/(NU + NL), the value with no parasitic.
+* Settling compares 2 ns after the step edge with the value just before the comparator clock.
 meas tran fin_0_1 find vd at=62.75n
 meas tran mid_0_1 find vd at=62.3n
 let att_0_1 = fin_0_1/(0.05)
 let lsb_0_1 = 4*1.5625m*att_0_1
 let set_0_1 = abs(mid_0_1 - fin_0_1)/lsb_0_1
-echo "conv 0 step 1 nu 1 nl 1 ideal $&fin_0_1 vs 0.05 att $&att_0_1 settle_lsb $&set_0_1"
+echo "conv 0 step 1 nu 1 nl 1 top $&fin_0_1 ideal 0.05 att $&att_0_1 settle_lsb $&set_0_1"
 meas tran fin_0_2 find vd at=67.75n
 meas tran mid_0_2 find vd at=67.3n
 let att_0_2 = fin_0_2/(0.15)
 let lsb_0_2 = 4*1.5625m*att_0_2
 let set_0_2 = abs(mid_0_2 - fin_0_2)/lsb_0_2
-echo "conv 0 step 2 nu 3 nl 1 ideal $&fin_0_2 vs 0.15 att $&att_0_2 settle_lsb $&set_0_2"
+echo "conv 0 step 2 nu 3 nl 1 top $&fin_0_2 ideal 0.15 att $&att_0_2 settle_lsb $&set_0_2"
 meas tran fin_0_3 find vd at=72.75n
 meas tran mid_0_3 find vd at=72.3n
 let att_0_3 = fin_0_3/(0.2)
 let lsb_0_3 = 4*1.5625m*att_0_3
 let set_0_3 = abs(mid_0_3 - fin_0_3)/lsb_0_3
-echo "conv 0 step 3 nu 7 nl 1 ideal $&fin_0_3 vs 0.2 att $&att_0_3 settle_lsb $&set_0_3"
+echo "conv 0 step 3 nu 7 nl 1 top $&fin_0_3 ideal 0.2 att $&att_0_3 settle_lsb $&set_0_3"
 meas tran fin_0_4 find vd at=77.75n
 meas tran mid_0_4 find vd at=77.3n
 let att_0_4 = fin_0_4/(0.225)
 let lsb_0_4 = 4*1.5625m*att_0_4
 let set_0_4 = abs(mid_0_4 - fin_0_4)/lsb_0_4
-echo "conv 0 step 4 nu 15 nl 1 ideal $&fin_0_4 vs 0.225 att $&att_0_4 settle_lsb $&set_0_4"
+echo "conv 0 step 4 nu 15 nl 1 top $&fin_0_4 ideal 0.225 att $&att_0_4 settle_lsb $&set_0_4"
 meas tran fin_0_5 find vd at=82.75n
 meas tran mid_0_5 find vd at=82.3n
 let att_0_5 = fin_0_5/(0.2375)
 let lsb_0_5 = 4*1.5625m*att_0_5
 let set_0_5 = abs(mid_0_5 - fin_0_5)/lsb_0_5
-echo "conv 0 step 5 nu 31 nl 1 ideal $&fin_0_5 vs 0.2375 att $&att_0_5 settle_lsb $&set_0_5"
+echo "conv 0 step 5 nu 31 nl 1 top $&fin_0_5 ideal 0.2375 att $&att_0_5 settle_lsb $&set_0_5"
 meas tran fin_0_6 find vd at=87.75n
 meas tran mid_0_6 find vd at=87.3n
 let att_0_6 = fin_0_6/(0.24375)
 let lsb_0_6 = 4*1.5625m*att_0_6
 let set_0_6 = abs(mid_0_6 - fin_0_6)/lsb_0_6
-echo "conv 0 step 6 nu 63 nl 1 ideal $&fin_0_6 vs 0.24375 att $&att_0_6 settle_lsb $&set_0_6"
+echo "conv 0 step 6 nu 63 nl 1 top $&fin_0_6 ideal 0.24375 att $&att_0_6 settle_lsb $&set_0_6"
 meas tran fin_1_1 find vd at=162.8n
 meas tran mid_1_1 find vd at=162.3n
 let att_1_1 = fin_1_1/(-0.08)
 let lsb_1_1 = 4*1.5625m*att_1_1
 let set_1_1 = abs(mid_1_1 - fin_1_1)/lsb_1_1
-echo "conv 1 step 1 nu 1 nl 1 ideal $&fin_1_1 vs -0.08 att $&att_1_1 settle_lsb $&set_1_1"
+echo "conv 1 step 1 nu 1 nl 1 top $&fin_1_1 ideal -0.08 att $&att_1_1 settle_lsb $&set_1_1"
 meas tran fin_1_2 find vd at=167.8n
 meas tran mid_1_2 find vd at=167.3n
 let att_1_2 = fin_1_2/(-0.18)
 let lsb_1_2 = 4*1.5625m*att_1_2
 let set_1_2 = abs(mid_1_2 - fin_1_2)/lsb_1_2
-echo "conv 1 step 2 nu 1 nl 3 ideal $&fin_1_2 vs -0.18 att $&att_1_2 settle_lsb $&set_1_2"
+echo "conv 1 step 2 nu 1 nl 3 top $&fin_1_2 ideal -0.18 att $&att_1_2 settle_lsb $&set_1_2"
 meas tran fin_1_3 find vd at=172.8n
 meas tran mid_1_3 find vd at=172.3n
 let att_1_3 = fin_1_3/(-0.23)
 let lsb_1_3 = 4*1.5625m*att_1_3
 let set_1_3 = abs(mid_1_3 - fin_1_3)/lsb_1_3
-echo "conv 1 step 3 nu 1 nl 7 ideal $&fin_1_3 vs -0.23 att $&att_1_3 settle_lsb $&set_1_3"
+echo "conv 1 step 3 nu 1 nl 7 top $&fin_1_3 ideal -0.23 att $&att_1_3 settle_lsb $&set_1_3"
 meas tran fin_1_4 find vd at=177.8n
 meas tran mid_1_4 find vd at=177.3n
 let att_1_4 = fin_1_4/(-0.255)
 let lsb_1_4 = 4*1.5625m*att_1_4
 let set_1_4 = abs(mid_1_4 - fin_1_4)/lsb_1_4
-echo "conv 1 step 4 nu 1 nl 15 ideal $&fin_1_4 vs -0.255 att $&att_1_4 settle_lsb $&set_1_4"
+echo "conv 1 step 4 nu 1 nl 15 top $&fin_1_4 ideal -0.255 att $&att_1_4 settle_lsb $&set_1_4"
 meas tran fin_1_5 find vd at=182.8n
 meas tran mid_1_5 find vd at=182.3n
 let att_1_5 = fin_1_5/(-0.2675)
 let lsb_1_5 = 4*1.5625m*att_1_5
 let set_1_5 = abs(mid_1_5 - fin_1_5)/lsb_1_5
-echo "conv 1 step 5 nu 1 nl 31 ideal $&fin_1_5 vs -0.2675 att $&att_1_5 settle_lsb $&set_1_5"
+echo "conv 1 step 5 nu 1 nl 31 top $&fin_1_5 ideal -0.2675 att $&att_1_5 settle_lsb $&set_1_5"
 meas tran fin_1_6 find vd at=187.8n
 meas tran mid_1_6 find vd at=187.3n
 let att_1_6 = fin_1_6/(-0.27375)
 let lsb_1_6 = 4*1.5625m*att_1_6
 let set_1_6 = abs(mid_1_6 - fin_1_6)/lsb_1_6
-echo "conv 1 step 6 nu 1 nl 63 ideal $&fin_1_6 vs -0.27375 att $&att_1_6 settle_lsb $&set_1_6"
+echo "conv 1 step 6 nu 1 nl 63 top $&fin_1_6 ideal -0.27375 att $&att_1_6 settle_lsb $&set_1_6"
 meas tran fin_2_1 find vd at=262.8n
 meas tran mid_2_1 find vd at=262.3n
 let att_2_1 = fin_2_1/(0.1)
 let lsb_2_1 = 4*1.5625m*att_2_1
 let set_2_1 = abs(mid_2_1 - fin_2_1)/lsb_2_1
-echo "conv 2 step 1 nu 1 nl 1 ideal $&fin_2_1 vs 0.1 att $&att_2_1 settle_lsb $&set_2_1"
+echo "conv 2 step 1 nu 1 nl 1 top $&fin_2_1 ideal 0.1 att $&att_2_1 settle_lsb $&set_2_1"
 meas tran fin_2_2 find vd at=267.8n
 meas tran mid_2_2 find vd at=267.3n
 let att_2_2 = fin_2_2/(0.2)
 let lsb_2_2 = 4*1.5625m*att_2_2
 let set_2_2 = abs(mid_2_2 - fin_2_2)/lsb_2_2
-echo "conv 2 step 2 nu 3 nl 1 ideal $&fin_2_2 vs 0.2 att $&att_2_2 settle_lsb $&set_2_2"
+echo "conv 2 step 2 nu 3 nl 1 top $&fin_2_2 ideal 0.2 att $&att_2_2 settle_lsb $&set_2_2"
 meas tran fin_2_3 find vd at=272.8n
 meas tran mid_2_3 find vd at=272.3n
 let att_2_3 = fin_2_3/(0.15)
 let lsb_2_3 = 4*1.5625m*att_2_3
 let set_2_3 = abs(mid_2_3 - fin_2_3)/lsb_2_3
-echo "conv 2 step 3 nu 5 nl 3 ideal $&fin_2_3 vs 0.15 att $&att_2_3 settle_lsb $&set_2_3"
+echo "conv 2 step 3 nu 5 nl 3 top $&fin_2_3 ideal 0.15 att $&att_2_3 settle_lsb $&set_2_3"
 meas tran fin_2_4 find vd at=277.8n
 meas tran mid_2_4 find vd at=277.3n
 let att_2_4 = fin_2_4/(0.175)
 let lsb_2_4 = 4*1.5625m*att_2_4
 let set_2_4 = abs(mid_2_4 - fin_2_4)/lsb_2_4
-echo "conv 2 step 4 nu 11 nl 5 ideal $&fin_2_4 vs 0.175 att $&att_2_4 settle_lsb $&set_2_4"
+echo "conv 2 step 4 nu 11 nl 5 top $&fin_2_4 ideal 0.175 att $&att_2_4 settle_lsb $&set_2_4"
 meas tran fin_2_5 find vd at=282.8n
 meas tran mid_2_5 find vd at=282.3n
 let att_2_5 = fin_2_5/(0.1625)
 let lsb_2_5 = 4*1.5625m*att_2_5
 let set_2_5 = abs(mid_2_5 - fin_2_5)/lsb_2_5
-echo "conv 2 step 5 nu 21 nl 11 ideal $&fin_2_5 vs 0.1625 att $&att_2_5 settle_lsb $&set_2_5"
+echo "conv 2 step 5 nu 21 nl 11 top $&fin_2_5 ideal 0.1625 att $&att_2_5 settle_lsb $&set_2_5"
 meas tran fin_2_6 find vd at=287.8n
 meas tran mid_2_6 find vd at=287.3n
 let att_2_6 = fin_2_6/(0.16875)
 let lsb_2_6 = 4*1.5625m*att_2_6
 let set_2_6 = abs(mid_2_6 - fin_2_6)/lsb_2_6
-echo "conv 2 step 6 nu 43 nl 21 ideal $&fin_2_6 vs 0.16875 att $&att_2_6 settle_lsb $&set_2_6"
+echo "conv 2 step 6 nu 43 nl 21 top $&fin_2_6 ideal 0.16875 att $&att_2_6 settle_lsb $&set_2_6"
 let worst = 0
 if set_0_1 > worst
   let worst = set_0_1

@@ -25,6 +25,8 @@ ren en_s en 50
 
 .control
 run
+* before any redirected echo, which silences rusage
+rusage totaltime
 shell rm -f nodes.txt
 meas tran t_cal when v(cal_valid)=0.5 rise=1
 let n = 0
@@ -49,6 +51,5 @@ while m < 33
   echo "$line" >> nodes.txt
   let m = m + 1
 end
-rusage totaltime
 .endc
 .end

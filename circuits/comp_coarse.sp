@@ -7,21 +7,25 @@ xclk_inv2_n clk_i clk_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p
 xclk_inv2_p clk_i clk_b vdda vdda sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ 2x n
 
 * input pair and tail
-xtail tail clk_i vss vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u  $ tail current for a 0.5 ns integration
-xin_p dp inp tail vss sg13_lv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ 4.8 um2: input offset sigma near 2.5 mV
-xin_n dn inn tail vss sg13_lv_nmos w=8u l=0.6u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  $ matches in_p
+xtail tail clk_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ limits the current so the pair integrates with gain
+xin_p dp inp tail vss sg13_lv_nmos w=12u l=0.6u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ 7.2 um2: input offset sigma near 2 mV
+xin_n dn inn tail vss sg13_lv_nmos w=12u l=0.6u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u  $ matches in_p
 
 * cross-coupled latch
-xlat_np lp ln dp vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 0.4 um2: latch offset small after the pair gain
-xlat_nn ln lp dn vss sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches lat_np
-xlat_pp lp ln vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fast regeneration
-xlat_pn ln lp vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches lat_pp
+xlat_np lp ln dp vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 um2: small latch offset after the pair gain
+xlat_nn ln lp dn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches lat_np
+xlat_pp lp ln vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 1 um2, matched like the nMOS
+xlat_pn ln lp vdda vdda sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ matches lat_pp
 
 * reset to vdda while clk is low
 xrst_dp dp clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
 xrst_dn dn clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
 xrst_lp lp clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
 xrst_ln ln clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+
+* integration load
+xload_dp vss dp vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 30 fF MOS load: more integration gain against latch offset
+xload_dn vss dn vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ 30 fF MOS load: more integration gain against latch offset
 
 * SR latch
 * lp and ln see the same inverter load whatever the held state, to avoid hysteresis.

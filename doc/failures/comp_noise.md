@@ -10,7 +10,7 @@ The wide tail ran the pair at about 200 uA a side with a large overdrive, so its
 
 ## Fix
 
-The tail is now 1 um wide, which limits the integration current, and each integration node carries a 60 fF MOS load. The estimate is now taken with the pair in saturation at the start of integration (dp and dn held at vdda by bench inductors) and divided over the measured integration time. At tt this gives 0.14 mV rms with a decision time of 1.0 ns at 0.1 mV. This is a .noise estimate, not a transient noise result.
+The tail is now 1 um wide, which limits the integration current, and each integration node carries a MOS load (45 fF) besides the trim capacitors. The estimate is now taken with the pair in saturation at the start of integration (dp and dn held at vdda by bench inductors) and divided over the measured integration time. The comp testbench then gives 0.11, 0.14 and 0.17 mV rms at ss_cold, tt and ff_hot, with a decision time of 1.8 ns at 0.1 mV at ss_cold (schematic). This is a .noise estimate, not a transient noise result.
 
 ## Side effect on the testbench
 
