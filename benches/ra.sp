@@ -30,7 +30,7 @@ xcinp inp vss cap_cmim w=32.66u l=32.66u
 xcinn inn vss cap_cmim w=32.66u l=32.66u
 
 xbias ibias en nbias pbias vdda vss bias
-xdut inp inn outp outn nbias pbias t0 t1 t2 t3 t4 vdda vss ra
+xdut inp inn outp outn nbias pbias t0 t1 t2 t3 t4 vss vdda vss ra
 
 * fine array estimate, closed pmos sampling switch and one sub-array
 * The 24 um switch is about 350 ohm at the ss_cold output level, near what the

@@ -3,7 +3,7 @@
 + pwr trk tsw rsw up5 up4 up3 up2 up1 up0 dn5 dn4 dn3 dn2 dn1 dn0 clkc clkf su sl vsw eq
 + cu1 cu2 cu3 cu4 cu5 cu6 cu7 cu8 cu9 cu10 cu11 cu12 cu13 cu14 cu15 cu16
 + cl1 cl2 cl3 cl4 cl5 cl6 cl7 cl8 cl9 cl10 cl11 cl12 cl13 cl14 cl15 cl16
-+ rt0 rt1 rt2 rt3 rt4 ct0 ct1 ct2 ct3 ct4 ct5 cmpc cmpf vdda vss
++ rt0 rt1 rt2 rt3 rt4 rsh ct0 ct1 ct2 ct3 ct4 ct5 cmpc cmpf vdda vss
 
 * input sampling, p side raises its top plate on up, n side on dn
 xboostp vinp gatep trk vdda vss bootstrap
@@ -14,7 +14,7 @@ xcmpc topp topn clkc cmpc vdda vss comp_coarse
 
 * residue amplifier and its bias
 xbias ibias pwr nbias pbias vdda vss bias
-xra topp topn rap ran nbias pbias rt0 rt1 rt2 rt3 rt4 vdda vss ra
+xra topp topn rap ran nbias pbias rt0 rt1 rt2 rt3 rt4 rsh vdda vss ra
 
 * interpolating SAR
 xfine rap ran ftopp ftopn vcm su sl

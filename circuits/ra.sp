@@ -1,6 +1,6 @@
 * Residue amplifier: degenerated nmos pair, rppd loads, 5-bit offset trim
 
-.subckt ra inp inn outp outn nbias pbias t0 t1 t2 t3 t4 vdda vss
+.subckt ra inp inn outp outn nbias pbias t0 t1 t2 t3 t4 short vdda vss
 
 * input pair
 xm1 outn inp sp vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u  ; gm/Id 21 at 117 uA, L=0.13 for the lowest source voltage
@@ -67,5 +67,12 @@ xmtrp4 tb4 t4 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xmtrn4 tb4 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static, minimum inverter
 xmtbp4 tp4 tb4 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum inverter
 xmtbn4 tp4 tb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static, minimum inverter
+
+* output short
+* The outputs are held together while the fine stage decides, so the next sample's coarse
+* residues, which saturate the pair, do not couple through the open sampling switches.
+xmshi shortb short vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; minimum inverter
+xmshp shortb short vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drives 12u of gate in 100 ps
+xmsh outp shortb outn vdda sg13_lv_pmos w=12u l=0.13u ng=4 as=1.53p ad=1.53p ps=16.1u pd=16.1u  ; 600 ohm at ss_cold leaves 8% of a saturated swing, 6 fF on each output
 
 .ends ra

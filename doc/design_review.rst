@@ -52,8 +52,8 @@ schematic or the model.
      - Both sub-arrays are sampled by their bottom switches with the top plates held. The
        vcm switches and then the equaliser open last, when the top node is small. The
        fine comparator has its own 6-bit trim, searched first with three votes a trial.
-     - ``cal`` bisects the whole-array trip point and the trip points with only the step-1
-       and step-2 groups connected (own row ``step_shift``, 0.1 LSB).
+     - ``cal_steps`` bisects the whole-array trip point and the trip points with only the
+       step-1 and step-2 groups connected (own row ``cal_step_shift``, 0.1 LSB).
    * - DR5
      - high
      - The fine half of a conversion waited for the next clk_s, so a lone or last sample
@@ -107,3 +107,43 @@ schematic or the model.
        alone take 22 to 44 minutes on 8 cores.
      - Trip points by bisection inside one run. Slow ramps only as make targets.
      - CI prints the CPU seconds of every bench run. The README records the figures.
+
+A second reading of the plan and the specification raised two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - DR11
+     - medium
+     - The RA pair's Vds margin is held at ss_cold only, but with its gates fixed near
+       0.9 V a hot, fast pair at 1.08 V is worse, because Vth falls about 0.1 V from -40 C
+       to 85 C. No corner runs at 1.08 V and 85 C, so every row can pass while the pair
+       compresses there.
+     - None yet. A fix needs a smaller load drop, a larger pMOS share or a lower gain, and
+       is to be settled before layout.
+     - Own row ``ra_margin_hot_low`` runs the ra bench at 1.08 V and 85 C with each
+       corner's devices. It is missed (ra bench, schematic): -17.7 mV (tt devices),
+       -36.0 mV (ff) and +4.0 mV (ss) against 50 mV. Listed in the pending list; interp at
+       that point is not run.
+   * - DR12
+     - medium
+     - The RA output moves while the fine top plates float: from the lower residue to zero
+       when the next tracking phase shorts the RA inputs at cycle 19, and through saturation
+       during the next sample's coarse decisions, which overlap steps 4 to 6. The open
+       sampling switches couple that swing onto the floating bottom plates, worth about
+       2.5 LSB at step 1 by hand estimate.
+     - The RA outputs are shorted by a pMOS in the RA from cycle 18.5 (after CDAC_L opens,
+       before the equaliser opens) until the code is registered (``ra_short``). The switch
+       leaves about 8% of a saturated swing at ss_cold and adds 6 fF to each output.
+     - ``tb_ctrl`` checks that the short comes after CDAC_L opens and before the
+       equaliser opens, lasts until step 6 is decided, and never overlaps sampling: passes.
+       ``ra`` at ss_cold with the switch in place: tau 3.16 ns against 3.2 ns. The interp
+       bench converts back to back, so the next sample's coarse search overlaps every
+       conversion's steps 4 to 6; it does not yet follow each conversion with full-scale
+       samples of both signs (pending).

@@ -28,6 +28,7 @@ module sar_ctrl (
   output logic [15:0] conn_l,        // CDAC_L groups connected
   output logic [4:0]  ra_trim,
   output logic [5:0]  cmp_trim,
+  output logic        ra_short,      // RA outputs held together while the fine stage decides
   output logic [9:0]  code,
   output logic        done,
   output logic        cal_valid
@@ -390,6 +391,8 @@ module sar_ctrl (
   assign sl  = running ? (tem_n && !ltail_p) : cal_sl;
   assign vsw = running ? !vsw_off_q : !cal_open_v;
   assign eq  = running ? !eq_off_q  : !cal_open_e;
+
+  assign ra_short = running && vsw_off_q;
 
   assign conn_u = running ? conn_u_q : {16{cal_conn}};
   assign conn_l = running ? conn_l_q : {16{cal_conn}};

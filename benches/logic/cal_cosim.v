@@ -1,26 +1,27 @@
-// d_cosim wrapper of the cal bench: sar_ctrl calibrates, then trip_search takes the fine
+// d_cosim wrapper of the cal benches: sar_ctrl calibrates, then trip_search takes the fine
 // array, the trims and the bench's input offset. Vectors list their MSB first.
 module cal_cosim (
-  input  wire [3:0]  in_vec,     // clk_bit clk_s en cmp_fine
+  input  wire [4:0]  in_vec,     // clk_bit clk_s en cmp_fine steps
   output wire [31:0] out_a,      // conn_u[15:0] conn_l[15:0]
   output wire [31:0] out_b,      // tsw su sl vsw eq clk_cmp_fine ra_trim[4:0] cmp_trim[5:0] offset_code[9:0] phase[1:0] report cal_valid pwr
   output wire [31:0] out_c       // ra_cal[4:0] cmp_cal[5:0] active, 20 spare zeros
 );
 
-  wire        clk_bit = in_vec[3];
-  wire        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid;
+  wire        clk_bit = in_vec[4];
+  wire        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid, ra_short;
   wire [5:0]  up, dn, cmp_trim;
   wire [15:0] conn_u, conn_l;
   wire [4:0]  ra_trim;
   wire [9:0]  code;
 
   sar_ctrl ctrl (
-    .clk_bit (clk_bit), .clk_s (in_vec[2]), .en (in_vec[1]),
-    .cmp_coarse (1'b0), .cmp_fine (in_vec[0]),
+    .clk_bit (clk_bit), .clk_s (in_vec[3]), .en (in_vec[2]),
+    .cmp_coarse (1'b0), .cmp_fine (in_vec[1]),
     .pwr (pwr), .trk (trk), .tsw (tsw), .rsw (rsw), .up (up), .dn (dn),
     .clk_cmp_coarse (clk_cmp_coarse), .clk_cmp_fine (clk_cmp_fine),
     .su (su), .sl (sl), .vsw (vsw), .eq (eq), .conn_u (conn_u), .conn_l (conn_l),
-    .ra_trim (ra_trim), .cmp_trim (cmp_trim), .code (code), .done (done), .cal_valid (cal_valid)
+    .ra_trim (ra_trim), .cmp_trim (cmp_trim), .ra_short (ra_short), .code (code), .done (done),
+    .cal_valid (cal_valid)
   );
 
   wire        active, t_su, t_sl, t_vsw, t_eq, t_clk_en, report;
@@ -31,7 +32,7 @@ module cal_cosim (
   wire [1:0]  phase;
 
   trip_search search (
-    .clk_bit (clk_bit), .rst_n (pwr), .start (cal_valid), .cmp_fine (in_vec[0]),
+    .clk_bit (clk_bit), .rst_n (pwr), .start (cal_valid), .steps (in_vec[0]), .cmp_fine (in_vec[1]),
     .ra_cal (ra_trim), .cmp_cal (cmp_trim), .active (active),
     .su (t_su), .sl (t_sl), .vsw (t_vsw), .eq (t_eq), .conn_u (t_conn_u), .conn_l (t_conn_l),
     .clk_en (t_clk_en), .ra_trim (t_ra_trim), .cmp_trim (t_cmp_trim),

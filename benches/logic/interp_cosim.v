@@ -7,7 +7,7 @@ module interp_cosim (
   output wire [31:0] out_c
 );
 
-  wire        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid;
+  wire        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid, ra_short;
   wire [5:0]  up, dn, cmp_trim;
   wire [15:0] conn_u, conn_l;
   wire [4:0]  ra_trim;
@@ -22,11 +22,12 @@ module interp_cosim (
     .pwr (pwr), .trk (trk), .tsw (tsw), .rsw (rsw), .up (up), .dn (dn),
     .clk_cmp_coarse (clk_cmp_coarse), .clk_cmp_fine (clk_cmp_fine),
     .su (su), .sl (sl), .vsw (vsw), .eq (eq), .conn_u (conn_u), .conn_l (conn_l),
-    .ra_trim (ra_trim), .cmp_trim (cmp_trim), .code (code), .done (done), .cal_valid (cal_valid)
+    .ra_trim (ra_trim), .cmp_trim (cmp_trim), .ra_short (ra_short), .code (code), .done (done),
+    .cal_valid (cal_valid)
   );
 
   assign out_a = {conn_u, conn_l};
   assign out_b = {trk, tsw, rsw, up, dn, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, ra_trim, cmp_trim};
-  assign out_c = {pwr, cal_valid, done, code, 19'd0};
+  assign out_c = {pwr, cal_valid, done, code, ra_short, 18'd0};
 
 endmodule

@@ -1,12 +1,14 @@
-// Bench sequencer of the cal bench. Once calibration has ended it bisects the trip point of
-// the fine comparator's decision in four phases: trims at mid-code, trims as calibrated,
-// and as calibrated with only the step-1 or step-2 groups connected. Each trial samples
+// Bench sequencer of the cal benches. Once calibration has ended it bisects the trip point
+// of the fine comparator's decision in two phases, trims at mid-code and trims as
+// calibrated, and with steps high in two more, as calibrated with only the step-1 or
+// step-2 groups connected. Each trial samples
 // the RA output (inputs at vcm +- half the trial offset) on every group, floats the array,
 // connects the phase's groups and reads one decision. The trial offset is a 10-bit code.
 module trip_search (
   input  logic        clk_bit,
   input  logic        rst_n,
   input  logic        start,          // calibration has ended
+  input  logic        steps,          // also run the step-1 and step-2 phases
   input  logic        cmp_fine,
   input  logic [4:0]  ra_cal,
   input  logic [5:0]  cmp_cal,
@@ -50,7 +52,7 @@ module trip_search (
         cycle <= '0;
         if (bit_index == 4'd10) begin
           // report cycle done: next phase
-          if (phase == 2'd3) begin
+          if (phase == 2'd3 || (phase == 2'd1 && !steps)) begin
             active   <= 1'b0;
             finished <= 1'b1;
           end else begin

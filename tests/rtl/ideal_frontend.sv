@@ -15,6 +15,7 @@ module ideal_frontend #(
   input  logic [15:0] conn_u, conn_l,
   input  logic [4:0]  ra_trim,
   input  logic [5:0]  cmp_trim,
+  input  logic        ra_short,
   output logic        cmp_coarse, cmp_fine
 );
 
@@ -44,7 +45,7 @@ module ideal_frontend #(
   always_comb begin
     real top;
     top = tsw ? 0.0 : dac - sampled;
-    ra_out = GAIN * (top + RA_OFFSET_V + (real'(ra_trim) - 16.0) * RA_TRIM_STEP);
+    ra_out = ra_short ? 0.0 : GAIN * (top + RA_OFFSET_V + (real'(ra_trim) - 16.0) * RA_TRIM_STEP);
     if (ra_out > 0.5) ra_out = 0.5;
     if (ra_out < -0.5) ra_out = -0.5;
   end

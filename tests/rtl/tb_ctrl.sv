@@ -8,7 +8,7 @@ module tb_ctrl;
   logic clk_bit = 1'b0, clk_s = 1'b0, en = 1'b0;
   real  vin = 0.0;
 
-  logic        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid;
+  logic        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid, ra_short;
   logic [5:0]  up, dn, cmp_trim;
   logic [15:0] conn_u, conn_l;
   logic [4:0]  ra_trim;
@@ -81,6 +81,12 @@ module tb_ctrl;
 
   // event order at the phase edges of one conversion
   realtime t_su_fall, t_tem_move, t_sl_rise, t_sl_fall, t_vsw_fall, t_eq_fall, t_conn, t_start;
+  realtime t_short_rise, t_short_fall, t_done_rise;
+  int short_while_sampling = 0;
+  always @(posedge ra_short) t_short_rise = $realtime;
+  always @(negedge ra_short) t_short_fall = $realtime;
+  always @(posedge done) t_done_rise = $realtime;
+  always @(posedge clk_bit) if (ra_short && (su || sl)) short_while_sampling++;
   int coarse_clocks_in_residue = 0;
   always @(negedge su) t_su_fall = $realtime;
   always @(posedge dn[1]) t_tem_move = $realtime;
@@ -131,6 +137,9 @@ module tb_ctrl;
     check(t_eq_fall - t_vsw_fall >= 2.5 - 0.01, "equaliser opens half a cycle after the vcm switches");
     check(t_conn - t_eq_fall >= 2.5 - 0.01, "step 1 connects half a cycle after the equaliser");
     check(coarse_clocks_in_residue == 0, "coarse comparator clock held off in the residue phases");
+    check(t_short_rise > t_sl_fall && t_short_rise < t_eq_fall, "RA outputs shorted after CDAC_L opens, before the equaliser opens");
+    check(t_short_fall >= t_done_rise, "RA outputs held shorted until step 6 is decided");
+    check(short_while_sampling == 0, "RA outputs never shorted while a sub-array samples");
 
     // six samples then stop: the last code arrives without another clk_s
     codes.delete(); done_count = 0;

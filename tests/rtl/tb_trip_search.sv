@@ -15,7 +15,7 @@ module tb_trip_search;
   real found [4];
   int passed = 0, failed = 0;
 
-  trip_search dut (.clk_bit, .rst_n, .start, .cmp_fine, .ra_cal(5'd7), .cmp_cal(6'd40), .active,
+  trip_search dut (.clk_bit, .rst_n, .start, .steps(1'b1), .cmp_fine, .ra_cal(5'd7), .cmp_cal(6'd40), .active,
                    .su, .sl, .vsw, .eq, .conn_u, .conn_l, .clk_en, .ra_trim, .cmp_trim,
                    .offset_code, .phase, .report);
 

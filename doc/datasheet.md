@@ -1,0 +1,48 @@
+# bagpipe-residue datasheet
+
+A 10-bit, 10 MS/s pipelined-SAR ADC for IHP SG13G2 at 1.2 V. The input is differential,
+1.6 Vpp at a 0.6 V common mode. The converter calibrates the offset of its residue amplifier
+and fine comparator at every enable, and never calibrates interstage gain.
+
+## Ports
+
+| Port | Dir | Level | Use |
+|---|---|---|---|
+| vinp, vinn | in | 0.2 to 1.0 V each, 0.6 V common mode; 0 to 1.1 V absolute | input, 1.6 Vpp differential full scale |
+| vrefp, vrefn | in | 1.0 V, 0.2 V | reference, 0.8 V span |
+| vcm | in | 0.9 V | top-plate common mode of both arrays |
+| ibias | in | 10 uA into the pin | bias of the RA and its trim |
+| clk_s | in | 10 MHz, in step with clk_bit | a rising edge starts a conversion |
+| clk_bit | in | 200 MHz | every step of the sequence |
+| en | in | logic | low: reset and powered down; rising: calibrate, then convert |
+| vdda, vddd, vss | supply | 1.08 to 1.32 V | analog, controller, ground |
+| code[9:0] | out | logic | offset binary, 512 at zero input |
+| done | out | logic | high for 10 bit cycles while a new code is held |
+| cal_valid | out | logic | high once calibration has ended |
+
+One LSB is 1.5625 mV at the input, and one coarse LSB (L) is 50 mV.
+
+## Operation
+
+A conversion starts at the first rising clk_bit edge that sees clk_s high, runs 27 bit
+cycles whatever clk_s does afterwards, and a new one can start every 20 cycles. An edge of
+clk_s earlier than cycle 20 of the conversion before is ignored. The code of a sample appears
+26 cycles after its clk_s edge, with done high for 10 cycles. The code is
+D = 32c + f - 16, clamped to 0 to 1023, where c is the coarse code (0 to 31) and f the fine
+code (0 to 63), so an input beyond full scale reads 0 or 1023.
+
+| Cycle | Coarse stage | Fine stage |
+|---|---|---|
+| 0 to 2 | tracking, RA inputs at vcm | steps 1 to 3 of the conversion before |
+| 3 to 7 | sampled at 3, five decisions | steps 4 to 6, code at 6, top plates reset |
+| 8 to 12 | AUX and TEM give the upper residue | CDAC_U follows the RA |
+| 13 to 17 | TEM moves 2L at 13.5 | CDAC_U opens at 13, CDAC_L follows from 13.5 |
+| 18, 19 | references released at 18.5, tracking from 19 | CDAC_L opens at 18, vcm switches at 18.5, equaliser at 19 |
+| 20 to 25 | next conversion | steps 1 to 6 |
+| 26 | | code registered, done rises |
+
+A rising en (or the end of any low pulse on en, however short) starts a calibration. The
+controller waits 20 cycles for the bias, trims the fine comparator with its inputs shorted
+(6 trials of three votes), then trims the RA with its inputs at vcm (5 trials and one
+rounding decision at half a step). cal_valid rises 123 cycles after the synchronised enable,
+and conversions start at the next clk_s edge.
