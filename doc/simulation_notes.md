@@ -1,0 +1,23 @@
+# Simulation notes
+
+These are the simulator traps met while building the benches, and how each bench avoids them.
+
+- ngspice lowers trtol to 1 for the whole circuit as soon as an XSPICE device (a bridge or
+  d_cosim) is present. The timestep then follows the event edges far more closely than the
+  analog blocks need. We set `xtrtol=7` in the configuration, which keeps trtol at 7. On the
+  whole-ADC adc_dc bench at tt the codes were identical with and without it, and the run took
+  13.9 instead of 20.8 CPU minutes.
+- Our cosim shim tests output bits with a 32-bit integer mask, so a wider output vector
+  comes out wrong above bit 31. The wrappers therefore have one input vector and three 32-bit
+  output vectors. Verilator puts narrower ports first, so all three are 32 bits wide, and
+  `scripts/check_cosim_ports.tcl` fails the build if the order ever changes. The shim also
+  maps the first node of an instance's vector to its MSB.
+- `vlnggen` takes its output name from the `.v` file among its arguments, so each wrapper is
+  a plain Verilog `.v` file and the controller stays in `.sv` files.
+- After a control-block `echo ... >> file`, `rusage` prints nothing, and in the runs that the
+  sign-off tool starts it printed nothing even before. The CPU seconds in `.ci/run` therefore
+  come from ngspice's own report where it is present and say so where it is not.
+- In a control-block `let`, `>` is read as an output redirect; the benches use `gt`.
+- A mid-line `*` is not a comment in a netlist; device comments start with `;` or `$`.
+- The whole-ADC benches start with `uic`. Their operating point does not converge with the
+  arrays' floating top plates, and ngspice then gives up the transient.
