@@ -373,7 +373,9 @@ module sar_ctrl (
   // outputs
   wire running = cal_state == S_RUN;
 
-  assign trk = !hold_p;
+  // The bootstraps track only once calibration has ended: until then their boost capacitors
+  // charge, and a bootstrap held in tracking from power-up never boosts its gate.
+  assign trk = running && !hold_p;
   assign tsw = !hold_p;
   assign rsw = hold_p && !rsw_off_n;
 

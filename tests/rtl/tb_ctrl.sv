@@ -54,6 +54,8 @@ module tb_ctrl;
   endtask
 
   int done_count = 0;
+  int trk_during_cal = 0;
+  always @(posedge clk_bit) if (trk && !cal_valid) trk_during_cal++;
   int edges_after_cal = 0;
   logic clk_s_seen = 1'b0;
   always @(posedge clk_bit) begin
@@ -113,6 +115,9 @@ module tb_ctrl;
       sample_edges(8, 20);
     join
     check(cal_valid && cycles <= 8 * 20, $sformatf("calibration ends within 8 periods (%0d cycles)", cycles));
+    check(trk_during_cal == 0, "bootstraps hold (trk low) until calibration has ended");
+    @(posedge clk_bit);
+    check(trk, "bootstraps track once calibration has ended");
     wait_cycles(40);
     check(done_count == edges_after_cal && edges_after_cal > 0,
           $sformatf("codes only for samples taken after calibration (%0d codes, %0d edges)", done_count, edges_after_cal));
