@@ -1,7 +1,12 @@
-# CPU seconds of every bench run under a signoff output folder, from ngspice's own report.
+# Seconds of every bench run under a signoff output folder. ngspice's own CPU report is used
+# where the log has it; otherwise the run's wall time, from its deck being written to its log
+# being closed, stands in (each run is one thread, so the two agree while cores are free).
 set root [lindex $argv 0]
-set total 0.0
-set rows {}
+if {![file isdirectory $root]} {
+  puts stderr "no signoff output under $root"
+  exit 1
+}
+
 proc walk {folder} {
   set found {}
   foreach path [glob -nocomplain -directory $folder *] {
@@ -13,16 +18,25 @@ proc walk {folder} {
   }
   return $found
 }
+
+set total 0.0
+set runs 0
 foreach log [lsort [walk $root]] {
+  set folder [file dirname $log]
   set handle [open $log]
   set text [read $handle]
   close $handle
   if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
-    lappend rows [format "%10.1f  %s" $seconds [file dirname $log]]
-    set total [expr {$total + $seconds}]
+    set kind cpu
+  } elseif {[file exists [file join $folder run.sp]]} {
+    set seconds [expr {[file mtime $log] - [file mtime [file join $folder run.sp]]}]
+    set kind wall
   } else {
-    lappend rows [format "%10s  %s" "no time" [file dirname $log]]
+    puts [format "%10s       %s" "unknown" $folder]
+    continue
   }
+  puts [format "%10.1f %-4s  %s" $seconds $kind $folder]
+  set total [expr {$total + $seconds}]
+  incr runs
 }
-puts [join $rows \n]
-puts [format "%10.1f  total" $total]
+puts [format "%10.1f       total of %d runs" $total $runs]

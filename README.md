@@ -19,7 +19,60 @@ The technique is the one of "A Single-Amplifier Dual-Residue Pipelined-SAR ADC"
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/adc.toml`, started by `.ci/run` on a
+clean clone on 2026-12-19, with every block simulated from its schematic (no layout is drawn
+yet). Mismatch rows use signoff's 20 fixed seeds at tt. No figure comes from the model, which
+is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine) | at least 56 dB | 59.39 dB | | | met |
+| analog_power (adc_sine) | at most 0.6 mW | 0.374 mW | | | met |
+| dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.643 | 0.522 | 0.760 | met |
+| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | 0.112 | 0.056 | no value | open: the ff_hot run stops with 'timestep too small' after 22 of 33 conversions |
+| offset_before_cal (cal) | at most 12 mV | 0.141 mV | 0.016 mV | 0.328 mV | met |
+| offset_before_cal, worst of 20 seeds (cal) | at most 12 mV | 8.984 mV | | | met |
+| offset_after_cal (cal) | at most 1.5 mV | 0.141 mV | 0.109 mV | 0.328 mV | met |
+| offset_after_cal, worst of 20 seeds (cal) | at most 1.5 mV | 1.953 mV | | | missed, 6 of 20 seeds |
+| cal_time (cal) | at most 8 periods | 6.23 | 6.23 | 6.23 | met |
+| ra_gain_50mv (ra) | at least 0.8 | 0.983 | 0.991 | 0.973 | met |
+| ra_gain_75mv (ra) | at least 0.6 | 0.956 | 0.975 | 0.926 | met |
+| sndr, dnl, missing_codes, model_agreement | | | | | model not built |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built |
+
+The project's own rows:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| ra_margin: pair Vds - Vdsat over +-2L (ra) | at least 50 mV | 130 | 82 | 172 | met |
+| ra_margin_hot_low: the same at 1.08 V, 85 C (ra) | at least 50 mV | -17.7 | 4.0 | -36.0 | missed |
+| ra_settling: error at the end of a phase (ra) | at most 0.16 mV | 0.017 | 0.109 | 0.005 | met |
+| ra_trim_reach (ra) | at least 14 mV | 15.9 | 17.6 | 14.4 | met |
+| cal_step_shift: step-1 or step-2 trip point against the whole array (cal_steps) | at most 0.1 LSB | 0.68 | 0.38 | 0.10 | missed at tt and ss_cold |
+| bootstrap_stress: largest device voltage (bootstrap) | at most 1.5 V | 1.360 | 1.258 | 1.449 | met |
+
+Everything that is not met or not built is listed in `signoff/pending` with its reason.
+
+### CPU time
+
+Each run is one ngspice thread. The seconds below are the wall time of each run in the same
+sign-off run, from its deck being written to its log being closed, with eight runs sharing the
+eight cores; ngspice's own CPU report is silent in these runs (see `doc/simulation_notes.md`).
+One 100 ns sample period of the whole ADC costs about 64 s (adc_sine: 2585 s for 4.05 us),
+and the whole `.ci/run` took 67 minutes, over the 30 minutes aimed at.
+
+| Bench | Runs | Longest run, s | All runs, s |
+|---|---|---|---|
+| adc_sine (4.05 us, whole ADC) | 1 | 2585 | 2585 |
+| interp (4.05 us, whole ADC) | 3 | 2905 | 7662 |
+| adc_dc (1.5 us, whole ADC) | 3 | 839 | 2496 |
+| cal (1.35 us; 3 corners and 20 seeds) | 23 | 285 | 5529 |
+| cal_steps (2.0 us) | 3 | 338 | 995 |
+| ra | 6 | 30 | 156 |
+| bootstrap | 3 | 51 | 152 |
+
+`.ci/run` prints these figures for every run.
+
 
 ## Running it
 
@@ -34,7 +87,7 @@ make test
 The first line builds the controller for ngspice and converts a 32-point -1 dBFS sine at
 the typical corner with every analog block on transistors. It prints the calibration time,
 the SNDR and the analog power, and leaves the 32 codes in
-`build/signoff/adc.sim.adc_sine/spec/adc_sine/tt/codes.txt`. It takes about half an hour of
+`build/signoff/adc.sim.adc_sine/spec/adc_sine/tt/codes.txt`. It takes about 45 minutes of
 one core. The second line runs the self-checking RTL tests (Icarus) and the tests of the
 measurement scripts, and ends with `N passed, N failed` lines.
 

@@ -45,4 +45,24 @@ A rising en (or the end of any low pulse on en, however short) starts a calibrat
 controller waits 20 cycles for the bias, trims the fine comparator with its inputs shorted
 (6 trials of three votes), then trims the RA with its inputs at vcm (5 trials and one
 rounding decision at half a step). cal_valid rises 123 cycles after the synchronised enable,
-and conversions start at the next clk_s edge.
+and conversions start at the next clk_s edge. The bootstraps hold (their capacitors charge)
+in reset and during calibration, and track the input from the end of calibration on, so the
+first clk_s edge should come at least 15 ns after cal_valid rises.
+
+From cycle 18.5 until the code is registered the RA outputs are shorted, so that the next
+sample's coarse decisions, which overlap the fine steps, do not reach the floating fine
+array through its open sampling switches.
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| bootstrap | `circuits/bootstrap.sp` | boost circuit, 0.75 pF boost capacitor, protective cascode, two-step discharge |
+| cdac_coarse | `circuits/cdac_coarse.sp` | one side: 33 units of two 25 fF halves (G16, G8, G4, G2, TEM, AUX), input, reference and top switches with their drivers |
+| comp_coarse | `circuits/comp_coarse.sp` | StrongARM with NOR latch |
+| bias | `circuits/bias.sp` | 10 uA input, nMOS and pMOS bias diodes, power-down |
+| ra | `circuits/ra.sp` | degenerated nMOS pair, split mirrored tail, rppd loads, pMOS bleed, 5-bit trim, output short |
+| fine_array | `circuits/fine_array.sp` | CDAC_U and CDAC_L a side as 16 step banks of 8 fF units, sampling and connection switches, vcm switches, equaliser |
+| comp_fine | `circuits/comp_fine.sp` | StrongARM with 6-bit capacitive trim and NOR latch |
+| adc_core | `circuits/adc_core.sp` | joins the blocks, with estimated wire loads |
+| sar_ctrl | `rtl/sar_ctrl.sv`, `rtl/fine_sar_rule.sv` | sequencer, calibration, correction |
