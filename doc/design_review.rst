@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 by hand: headroom and range at the worst corner, the sequences of the controller, the
 noise and offset budgets, and the CPU time of the longest runs. Each finding below was
 fixed in the plan before design started. The status column says what the current
-database shows for it; figures name their run and say whether they come from the
-schematic or the model.
+database shows for it. Every figure comes from the sign-off run that the README names, on
+the schematic, unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -36,14 +36,19 @@ schematic or the model.
      - Coarse units of 50 fF (two 25 fF halves). RA source degeneration near gm Rs = 1
        holds the bend to 0.1 LSB at every corner.
      - Model DNL over 20 seeds and the ideal-capacitor model test: not built yet (pending).
-       ``ra`` gives the gain ratios that set the bend.
+       ``ra`` gives the gain ratios that set the bend: 0.956 (tt), 0.975 (ss_cold) and
+       0.926 (ff_hot) at 75 mV, below the 0.97 that the bend budget assumed at tt and
+       ff_hot. ``interp`` shows the thresholds that result: 0.112 LSB (tt) and 0.056 LSB
+       (ss_cold); the ff_hot run stopped early (pending).
    * - DR3
      - medium
      - At ss_cold, with 0.38 V across the loads, the pair left saturation at a 2L residue,
        and with worst-case rppd and MIM the RA time constant was 3.0 ns against 2.7 ns.
      - pMOS sources carry about 40% of the pair current, so the loads drop under 0.3 V.
        The residue phases are 25 and 22.5 ns and the tail is about 210 uA.
-     - ``ra`` at every corner: pair margin (own row, 50 mV) and settling error (own row).
+     - ``ra`` at every corner: pair margin 130, 82 and 172 mV (tt, ss_cold, ff_hot) against
+       50 mV, settling error 0.017, 0.109 and 0.005 mV against 0.16 mV, time constant
+       3.16 ns at ss_cold: met.
    * - DR4
      - medium
      - Fixed charge on the fine top plates is calibrated with 126 units connected but
@@ -53,7 +58,8 @@ schematic or the model.
        vcm switches and then the equaliser open last, when the top node is small. The
        fine comparator has its own 6-bit trim, searched first with three votes a trial.
      - ``cal_steps`` bisects the whole-array trip point and the trip points with only the
-       step-1 and step-2 groups connected (own row ``cal_step_shift``, 0.1 LSB).
+       step-1 and step-2 groups connected (own row ``cal_step_shift``, 0.1 LSB): 0.68 LSB
+       at tt, 0.38 at ss_cold and 0.10 at ff_hot, missed (pending).
    * - DR5
      - high
      - The fine half of a conversion waited for the next clk_s, so a lone or last sample
@@ -91,8 +97,10 @@ schematic or the model.
        sampled at the code and CDAC_L one step above, which decides at half a step. The
        trim current comes from the tail. Reach at least 14 mV at every corner.
      - ``tb_ctrl`` checks the rounded RA code against an ideal front end: passes. ``cal``
-       at every corner and over 20 seeds gives the offsets before and after calibration.
-       Runs with added offsets from 0.05 to 0.95 mV are not built yet (pending).
+       gives 0.11 to 0.33 mV after calibration at the three corners, but up to 1.953 mV over
+       the 20 seeds, 6 of them above 1.5 mV (pending; the search ends within half a step
+       in Icarus, so the transistor decisions differ). Runs with added offsets from 0.05
+       to 0.95 mV are not built yet (pending).
    * - DR9
      - medium
      - At ff_hot with the input at 1.0 V the boosted gate reached 2.2 V, and at turn-off the
@@ -100,13 +108,15 @@ schematic or the model.
      - A protective cascode and a two-step discharge of the boosted gate. The input pins'
        absolute range is 0 to 1.1 V.
      - ``bootstrap`` at every corner with the input at 1.0 and 1.1 V: largest terminal
-       voltage of any device (own row, 1.5 V).
+       voltage of any device 1.360, 1.258 and 1.449 V (tt, ss_cold, ff_hot) against 1.5 V:
+       met.
    * - DR10
      - medium
      - At 10 to 20 CPU seconds a sample period, slow-ramp trip points made the cal bench
        alone take 22 to 44 minutes on 8 cores.
      - Trip points by bisection inside one run. Slow ramps only as make targets.
-     - CI prints the CPU seconds of every bench run. The README records the figures.
+     - CI prints the seconds of every bench run, and the README records them. The whole
+       run took 67 minutes on 8 cores, over the 30 minutes aimed at (pending).
 
 A second reading of the plan and the specification raised two more cases.
 
@@ -145,5 +155,5 @@ A second reading of the plan and the specification raised two more cases.
        equaliser opens, lasts until step 6 is decided, and never overlaps sampling: passes.
        ``ra`` at ss_cold with the switch in place: tau 3.16 ns against 3.2 ns. The interp
        bench converts back to back, so the next sample's coarse search overlaps every
-       conversion's steps 4 to 6; it does not yet follow each conversion with full-scale
-       samples of both signs (pending).
+       conversion's steps 4 to 6, and its thresholds are within 0.112 LSB at tt. It does not
+       yet follow each conversion with full-scale samples of both signs (pending).
