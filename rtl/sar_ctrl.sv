@@ -242,7 +242,7 @@ module sar_ctrl (
 
   // back end: cycles 20 to 26, six fine steps and the code
   logic       back_busy;
-  logic [2:0] back;          // 0..5 are steps 1..6, 6 registers the code
+  logic [2:0] back;          // 0..5 are steps 1..6; the edge that ends step 6 registers the code
   logic [4:0] back_coarse;
   logic [5:0] nu_q;
   logic [15:0] conn_u_q, conn_l_q;

@@ -3,27 +3,15 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set path [file join $env(SIGNOFF_DIR) levels.txt]
-if {![file readable $path]} {
-  puts stderr "missing record $path"
-  exit 1
-}
-set handle [open $path]
 set levels {}
 set over_range {}
-foreach line [split [read $handle] \n] {
-  if {[string trim $line] eq ""} continue
-  set fields [regexp -all -inline {\S+} $line]
-  if {[llength $fields] != 2} {
-    puts stderr "unreadable line in $path: '$line'"
-    exit 1
-  }
-  if {abs([lindex $fields 0]) < 0.8} {
-    lappend levels $fields
+foreach record [measure::read_records $path 2] {
+  if {abs([lindex $record 0]) < 0.8} {
+    lappend levels $record
   } else {
-    lappend over_range $fields
+    lappend over_range $record
   }
 }
-close $handle
 if {[llength $levels] != 6 || [llength $over_range] != 1} {
   puts stderr "expected six levels and one over-range sample in $path"
   exit 1

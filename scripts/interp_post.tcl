@@ -2,18 +2,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set path [file join $env(SIGNOFF_DIR) nodes.txt]
-if {![file readable $path]} {
-  puts stderr "missing record $path"
-  exit 1
-}
-set handle [open $path]
-set records {}
-foreach line [split [read $handle] \n] {
-  if {[string trim $line] ne ""} {
-    lappend records [regexp -all -inline {\S+} $line]
-  }
-}
-close $handle
+set records [measure::read_records $path 7]
 if {[llength $records] != 33} {
   puts stderr "expected 33 conversions in $path, read [llength $records]"
   exit 1

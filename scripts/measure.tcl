@@ -239,3 +239,29 @@ proc measure::line_fit {points} {
   set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
   return [list $slope [expr {($sy - $slope * $sx) / $count}]]
 }
+
+# Reads a record of numeric lines with exactly 'fields' numbers each.
+proc measure::read_records {path fields} {
+  if {![file readable $path]} {
+    error "missing record $path"
+  }
+  set handle [open $path]
+  set text [read $handle]
+  close $handle
+  set records {}
+  foreach line [split $text \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "#"} continue
+    set values [regexp -all -inline {\S+} $line]
+    if {[llength $values] != $fields} {
+      error "line of [llength $values] fields in $path, expected $fields: '$line'"
+    }
+    foreach value $values {
+      if {![string is double -strict $value]} {
+        error "unreadable line in $path: '$line'"
+      }
+    }
+    lappend records $values
+  }
+  return $records
+}

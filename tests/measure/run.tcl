@@ -136,5 +136,12 @@ fails {measure::interp_thresholds $falling} "a comparator input of the wrong sig
 fails {measure::interp_thresholds [lrange [interp_records {{t} {expr {0.0}}} $slopes] 0 end-1]} "a record without the step-6 slope"
 fails {measure::interp_thresholds {{1 2 3}}} "a short record"
 
+# numeric records of a fixed width
+set records [measure::read_records [file join $case_dir levels_two_fields.txt] 2]
+check [expr {[llength $records] == 3 && [lindex $records 2 1] == 55}] "three records of two fields"
+fails {measure::read_records [file join $case_dir levels_two_fields.txt] 3} "records of the wrong width"
+fails {measure::read_records [file join $case_dir garbled_codes.txt] 2} "a garbled record of two fields"
+fails {measure::read_records [file join $case_dir no_such_record.txt] 2} "a missing record of records"
+
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
