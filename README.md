@@ -12,7 +12,7 @@ The technique is the one of "A Single-Amplifier Dual-Residue Pipelined-SAR ADC"
 
 ```
  vinp/vinn -- bootstrap --+-- cdac_coarse (33 units a side) -- top plates --+-- comp_coarse
-                          |     vrefp / vrefn, AUX, TEM                     +-- ra (gain 4) -- fine_array -- comp_fine
+                          |     vrefp / vrefn, AUX, TEM                     +-- ra (gain 3.75) -- fine_array -- comp_fine
  clk_s, clk_bit, en ----- sar_ctrl (SystemVerilog) -- switch drivers in every block
                           code[9:0], done, cal_valid
 ```
