@@ -3,24 +3,11 @@ package require Tcl 8.6
 
 namespace eval measure {}
 
-# Reads "index value" or "value" lines; every line must hold numbers.
+# Reads "index value" lines and returns the values.
 proc measure::read_values {path} {
-  if {![file readable $path]} {
-    error "missing record $path"
-  }
-  set handle [open $path]
-  set text [read $handle]
-  close $handle
   set values {}
-  foreach line [split $text \n] {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "#"} continue
-    set fields [regexp -all -inline {\S+} $line]
-    set value [lindex $fields end]
-    if {[llength $fields] > 2 || ![string is double -strict $value]} {
-      error "unreadable line in $path: '$line'"
-    }
-    lappend values [expr {double($value)}]
+  foreach record [measure::read_records $path 2] {
+    lappend values [expr {double([lindex $record 1])}]
   }
   return $values
 }
