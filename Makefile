@@ -27,10 +27,10 @@ $(BUILD)/cosim/cal_cosim.so: $(RTL) benches/logic/trip_search.sv benches/logic/c
 
 test: test-rtl test-measure
 
-RTL_TESTS := fine_rule ctrl trip_search
+RTL_TESTS := fine_rule ctrl trip_search interp_search
 
-$(BUILD)/cosim/interp_cosim.so: $(RTL) benches/logic/coarse_force.sv benches/logic/interp_cosim.v
-	$(call vlnggen,interp_cosim,$(RTL) benches/logic/coarse_force.sv benches/logic/interp_cosim.v)
+$(BUILD)/cosim/interp_cosim.so: $(RTL) benches/logic/coarse_force.sv benches/logic/interp_search.sv benches/logic/interp_cosim.v
+	$(call vlnggen,interp_cosim,$(RTL) benches/logic/coarse_force.sv benches/logic/interp_search.sv benches/logic/interp_cosim.v)
 
 test-rtl: $(RTL_TESTS:%=$(BUILD)/tests/%.vvp)
 	for test in $(RTL_TESTS); do vvp -n $(BUILD)/tests/$$test.vvp > $(BUILD)/tests/$$test.log; tail -n 2 $(BUILD)/tests/$$test.log; done
@@ -44,7 +44,11 @@ $(BUILD)/tests/ctrl.vvp: $(RTL) tests/rtl/ideal_frontend.sv tests/rtl/tb_ctrl.sv
 	mkdir -p $(BUILD)/tests
 	$(IVERILOG) -o $@ $^
 
-$(BUILD)/tests/trip_search.vvp: benches/logic/trip_search.sv tests/rtl/tb_trip_search.sv
+$(BUILD)/tests/trip_search.vvp: rtl/fine_sar_rule.sv benches/logic/trip_search.sv tests/rtl/tb_trip_search.sv
+	mkdir -p $(BUILD)/tests
+	$(IVERILOG) -o $@ $^
+
+$(BUILD)/tests/interp_search.vvp: benches/logic/interp_search.sv tests/rtl/tb_interp_search.sv
 	mkdir -p $(BUILD)/tests
 	$(IVERILOG) -o $@ $^
 

@@ -7,25 +7,26 @@
 
 * levels change 30 ns after each clk_s edge, well after the sampling instant
 * (+0.1234, +0.0004, -0.3504, +0.85, -0.2, +0.55, -0.7123 V differential)
-vdcp vinp_s 0 pwl(0 0.6617 730n 0.6617 731n 0.6002 830n 0.6002 831n 0.4248 930n 0.4248 931n 1.025
-+ 1030n 1.025 1031n 0.5 1130n 0.5 1131n 0.875 1230n 0.875 1231n 0.24385)
-vdcn vinn_s 0 pwl(0 0.5383 730n 0.5383 731n 0.5998 830n 0.5998 831n 0.7752 930n 0.7752 931n 0.175
-+ 1030n 0.175 1031n 0.7 1130n 0.7 1131n 0.325 1230n 0.325 1231n 0.95615)
+vdcp vinp_s 0 pwl(0 0.6617 830n 0.6617 831n 0.6002 930n 0.6002 931n 0.4248 1030n 0.4248 1031n 1.025
++ 1130n 1.025 1131n 0.5 1230n 0.5 1231n 0.875 1330n 0.875 1331n 0.24385)
+vdcn vinn_s 0 pwl(0 0.5383 830n 0.5383 831n 0.5998 930n 0.5998 931n 0.7752 1030n 0.7752 1031n 0.175
++ 1130n 0.175 1131n 0.7 1230n 0.7 1231n 0.325 1330n 0.325 1331n 0.95615)
 rdcp vinp_s vinp 50
 rdcn vinn_s vinn 50
 
-* clk_s edges at 700, 800, ... 1300 ns, after calibration has ended
+* clk_s edges at 800, 900, ... 1400 ns, after calibration has ended
 vclkb clk_bit_s 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
 rclkb clk_bit_s clk_bit 50
-vclks clk_s_s 0 pwl(0 0 700n 0 700.05n {vddd} 750n {vddd} 750.05n 0 800n 0 800.05n {vddd} 850n {vddd}
-+ 850.05n 0 900n 0 900.05n {vddd} 950n {vddd} 950.05n 0 1000n 0 1000.05n {vddd} 1050n {vddd} 1050.05n 0
-+ 1100n 0 1100.05n {vddd} 1150n {vddd} 1150.05n 0 1200n 0 1200.05n {vddd} 1250n {vddd} 1250.05n 0
-+ 1300n 0 1300.05n {vddd} 1350n {vddd} 1350.05n 0)
+vclks clk_s_s 0 pwl(0 0 800n 0 800.05n {vddd} 850n {vddd} 850.05n 0 900n 0 900.05n {vddd} 950n {vddd}
++ 950.05n 0 1000n 0 1000.05n {vddd} 1050n {vddd} 1050.05n 0 1100n 0 1100.05n {vddd} 1150n {vddd} 1150.05n 0
++ 1200n 0 1200.05n {vddd} 1250n {vddd} 1250.05n 0 1300n 0 1300.05n {vddd} 1350n {vddd} 1350.05n 0
++ 1400n 0 1400.05n {vddd} 1450n {vddd} 1450.05n 0)
 rclks clk_s_s clk_s 50
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
-.tran 0.1n 1.5u uic
+.options klu
+.tran 1n 1.6u uic
 .save v(done) v(codev) v(cal_valid) v(vinp) v(vinn) v(tsw)
 
 .control

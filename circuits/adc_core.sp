@@ -3,7 +3,7 @@
 + pwr trk tsw rsw up5 up4 up3 up2 up1 up0 dn5 dn4 dn3 dn2 dn1 dn0 clkc clkf su sl vsw eq
 + cu1 cu2 cu3 cu4 cu5 cu6 cu7 cu8 cu9 cu10 cu11 cu12 cu13 cu14 cu15 cu16
 + cl1 cl2 cl3 cl4 cl5 cl6 cl7 cl8 cl9 cl10 cl11 cl12 cl13 cl14 cl15 cl16
-+ rt0 rt1 rt2 rt3 rt4 rsh ct0 ct1 ct2 ct3 ct4 ct5 cmpc cmpf vdda vss
++ rt0 rt1 rt2 rt3 rt4 rsh ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 cmpc cmpf vdda vss
 
 * input sampling, p side raises its top plate on up, n side on dn
 xboostp vinp gatep trk vdda vss bootstrap
@@ -21,7 +21,7 @@ xfine rap ran ftopp ftopn vcm su sl
 + cu1 cu2 cu3 cu4 cu5 cu6 cu7 cu8 cu9 cu10 cu11 cu12 cu13 cu14 cu15 cu16
 + cl1 cl2 cl3 cl4 cl5 cl6 cl7 cl8 cl9 cl10 cl11 cl12 cl13 cl14 cl15 cl16
 + vsw eq vdda vss fine_array
-xcmpf ftopp ftopn clkf cmpf ct0 ct1 ct2 ct3 ct4 ct5 vdda vss comp_fine
+xcmpf ftopp ftopn clkf cmpf ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 vdda vss comp_fine
 
 * wiring between blocks (estimates for a 200 um x 200 um core)
 cw_topp topp vss 12f

@@ -4,12 +4,13 @@
 module adc_cosim (
   input  wire [4:0]  in_vec,     // clk_bit clk_s en cmp_coarse cmp_fine
   output wire [31:0] out_a,      // conn_u[15:0] conn_l[15:0]
-  output wire [31:0] out_b,      // trk tsw rsw up[5:0] dn[5:0] clk_cmp_coarse clk_cmp_fine su sl vsw eq ra_trim[4:0] cmp_trim[5:0]
-  output wire [31:0] out_c       // pwr cal_valid done code[9:0] ra_short, 18 spare zeros
+  output wire [31:0] out_b,      // trk tsw rsw up[5:0] dn[5:0] clk_cmp_coarse clk_cmp_fine su sl vsw eq ra_trim[4:0], 6 spare zeros
+  output wire [31:0] out_c       // pwr cal_valid done code[9:0] ra_short cmp_trim[8:0], 9 spare zeros
 );
 
   wire        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid, ra_short;
-  wire [5:0]  up, dn, cmp_trim;
+  wire [5:0]  up, dn;
+  wire [8:0]  cmp_trim;
   wire [15:0] conn_u, conn_l;
   wire [4:0]  ra_trim;
   wire [9:0]  code;
@@ -25,7 +26,7 @@ module adc_cosim (
   );
 
   assign out_a = {conn_u, conn_l};
-  assign out_b = {trk, tsw, rsw, up, dn, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, ra_trim, cmp_trim};
-  assign out_c = {pwr, cal_valid, done, code, ra_short, 18'd0};
+  assign out_b = {trk, tsw, rsw, up, dn, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, ra_trim, 6'd0};
+  assign out_c = {pwr, cal_valid, done, code, ra_short, cmp_trim, 9'd0};
 
 endmodule

@@ -27,7 +27,7 @@ module sar_ctrl (
   output logic [15:0] conn_u,        // CDAC_U groups connected
   output logic [15:0] conn_l,        // CDAC_L groups connected
   output logic [4:0]  ra_trim,
-  output logic [5:0]  cmp_trim,
+  output logic [8:0]  cmp_trim,
   output logic        ra_short,      // RA outputs held together while the fine stage decides
   output logic [9:0]  code,
   output logic        done,
@@ -35,7 +35,7 @@ module sar_ctrl (
 );
 
   localparam logic [6:0] BIAS_WAIT = 7'd20;
-  localparam logic [6:0] CMP_TRIAL = 7'd4;
+  localparam logic [6:0] CMP_TRIAL = 7'd5;
   localparam logic [6:0] RA_TRIAL  = 7'd12;
   localparam logic [6:0] ROUND_LEN = 7'd19;
 
@@ -55,7 +55,7 @@ module sar_ctrl (
 
   cal_state_t cal_state;
   logic [6:0] cal_count;
-  logic [2:0] trial;
+  logic [3:0] trial;
   logic [1:0] votes;
   logic [4:0] ra_code;
 
@@ -70,7 +70,7 @@ module sar_ctrl (
       cal_count <= '0;
       trial     <= '0;
       votes     <= '0;
-      cmp_trim  <= 6'd32;
+      cmp_trim  <= 9'd256;
       ra_code   <= 5'd16;
       cal_valid <= 1'b0;
     end else begin
@@ -80,15 +80,15 @@ module sar_ctrl (
           if (cal_count == BIAS_WAIT - 1) begin
             cal_state <= S_CMP;
             cal_count <= '0;
-            trial     <= 3'd5;
-            cmp_trim  <= 6'd32;
+            trial     <= 4'd8;
+            cmp_trim  <= 9'd256;
           end
         end
 
-        // comparator trim: inputs shorted by the fine top switches, three votes a trial
+        // comparator trim on floating top plates, as step 1 decides: three votes a trial
         S_CMP: begin
           cal_count <= cal_count + 1'b1;
-          if (cal_count == 0)
+          if (cal_count < 2)
             votes <= '0;
           else if (cal_count < CMP_TRIAL - 1)
             votes <= vote_sum;
@@ -99,7 +99,7 @@ module sar_ctrl (
               cmp_trim[trial] <= 1'b0;
             if (trial == 0) begin
               cal_state <= S_RA;
-              trial     <= 3'd4;
+              trial     <= 4'd4;
               ra_code   <= 5'd16;
             end else begin
               trial <= trial - 1'b1;
@@ -114,7 +114,7 @@ module sar_ctrl (
           if (ra_decide_cycle) begin
             // the array inverts, so a 1 means the RA output sits low: keep the bit
             if (!cmp_fine)
-              ra_code[trial] <= 1'b0;
+              ra_code[trial[2:0]] <= 1'b0;
           end
           if (cal_count == RA_TRIAL - 1) begin
             cal_count <= '0;
@@ -122,7 +122,7 @@ module sar_ctrl (
               cal_state <= S_ROUND;
             end else begin
               trial <= trial - 1'b1;
-              ra_code[trial - 1'b1] <= 1'b1;
+              ra_code[3'(trial - 1'b1)] <= 1'b1;
             end
           end
         end
@@ -341,6 +341,14 @@ module sar_ctrl (
   // calibration drive of the fine array
   logic cal_su, cal_sl, cal_open_v, cal_open_e, cal_conn, cal_cen;
 
+  // In a comparator trial the vcm switches open half a cycle before the equaliser and the
+  // first vote comes 1.5 cycles after it, the spacing of fine step 1 in a conversion.
+  logic cmp_vsw_off_n;
+
+  always_ff @(negedge clk_bit or negedge rst_n)
+    if (!rst_n) cmp_vsw_off_n <= 1'b0;
+    else        cmp_vsw_off_n <= cal_state == S_CMP && cal_count == 0;
+
   always_comb begin
     cal_su     = 1'b0;
     cal_sl     = 1'b0;
@@ -349,7 +357,11 @@ module sar_ctrl (
     cal_conn   = 1'b0;
     cal_cen    = 1'b0;
     case (cal_state)
-      S_CMP: cal_cen = cal_count != 0;
+      S_CMP: begin
+        cal_open_v = cal_count >= 1 || cmp_vsw_off_n;
+        cal_open_e = cal_count >= 1;
+        cal_cen    = cal_count >= 2;
+      end
       S_RA: begin
         cal_su     = cal_count < 7;
         cal_sl     = cal_count < 7;

@@ -1,30 +1,34 @@
 # Figures of the cal benches from their trip points (volts at the RA input).
-# 'offsets': trims at mid-code, then as calibrated.
-# 'steps': as calibrated with the whole array, then at steps 1 and 2.
+# 'offsets': trims at mid-code (phase 0), then as calibrated (phase 1).
+# 'steps': as calibrated with the whole array (phase 1), then deciding at fine steps 1 to 6.
 source [file join [file dirname [info script]] measure.tcl]
 
 set mode [lindex $argv 0]
-set expected [dict get {offsets 2 steps 3} $mode]
-set values [measure::read_values [file join $env(SIGNOFF_DIR) trips.txt]]
-if {$mode eq "steps"} {
-  set values [lrange $values 1 end]
-}
-if {[llength $values] != $expected} {
-  puts stderr "expected $expected trip points after the first, read [llength $values]"
-  exit 1
-}
-foreach trip $values {
-  if {abs($trip) >= 15.9e-3} {
-    puts stderr "trip point [expr {$trip * 1e3}] mV lies at the end of the search range"
-  }
-}
+set count [dict get {offsets 2 steps 7} $mode]
+set records [measure::read_records [file join $env(SIGNOFF_DIR) trips.txt] 3]
+set trips [measure::phase_trips $records $count]
+
+# search windows of benches/logic/trip_search.sv, in volts
+set code_step 31.25e-6
 set lsb [expr {1.6 / 1024.0}]
 if {$mode eq "offsets"} {
-  lassign $values before after
+  lassign $trips before after
+  measure::inside_window $before -16e-3 16e-3 [expr {8 * $code_step}]
+  measure::inside_window $after -4e-3 4e-3 $code_step
   puts "offset_before_mv = [format %.3f [expr {abs($before) * 1e3}]]"
   puts "offset_after_mv = [format %.3f [expr {abs($after) * 1e3}]]"
 } else {
-  lassign $values whole step1 step2
-  lassign [measure::worst_abs [list [expr {$step1 - $whole}] [expr {$step2 - $whole}]]] worst
-  puts "step_shift_lsb = [format %.3f [expr {$worst / $lsb}]]"
+  set whole [lindex $trips 0]
+  measure::inside_window $whole -4e-3 4e-3 $code_step
+  set shifts {}
+  set step 0
+  foreach trip [lrange $trips 1 end] {
+    incr step
+    measure::inside_window $trip [expr {$whole - 2e-3}] [expr {$whole + 2e-3}] $code_step
+    set shift [expr {($trip - $whole) / $lsb}]
+    puts "step${step}_shift_lsb = [format %.3f $shift]"
+    lappend shifts $shift
+  }
+  lassign [measure::worst_abs $shifts] worst
+  puts "step_shift_lsb = [format %.3f $worst]"
 }

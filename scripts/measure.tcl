@@ -143,90 +143,6 @@ proc measure::worst_abs {values} {
   return [list $worst $signed]
 }
 
-# Interpolated thresholds of the fine stage. Each record is {x v1 v2 v3 v4 v5 v6}: the input
-# position x in fine LSB above the lower residue's crossing, and the comparator input at
-# each step. A step-k node with NU connected units has its ideal threshold at
-# T = NU * 2^(6-k). The ideal path of x gives the node of each step. A node's threshold is
-# the zero of a straight line through its (x, v) samples; step-6 nodes share one slope
-# (every one connects 64 units), taken from the step-6 node that has two samples.
-# Returns a dict of threshold -> error in LSB.
-proc measure::interp_thresholds {records} {
-  set nodes [dict create]
-  foreach record $records {
-    if {[llength $record] != 7} {
-      error "record '$record' needs x and six comparator inputs"
-    }
-    foreach value $record {
-      if {![string is double -strict $value]} {
-        error "record '$record' is not numeric"
-      }
-    }
-    set x [lindex $record 0]
-    set nu 1
-    for {set k 1} {$k <= 6} {incr k} {
-      set threshold [expr {$nu * (1 << (6 - $k))}]
-      dict lappend nodes $threshold [list $x [lindex $record $k]]
-      if {$k < 6} {
-        set nu [expr {$x > $threshold ? 2 * $nu + 1 : 2 * $nu - 1}]
-      }
-    }
-  }
-
-  # the step-6 slope from a node with two samples
-  set slope6 {}
-  dict for {threshold samples} $nodes {
-    if {$threshold % 2 == 1 && [llength $samples] >= 2} {
-      lassign [measure::line_fit $samples] slope6
-      break
-    }
-  }
-  if {$slope6 eq "" || $slope6 == 0.0} {
-    error "no step-6 node with two samples for the slope"
-  }
-
-  set errors [dict create]
-  dict for {threshold samples} $nodes {
-    if {$threshold % 2 == 1} {
-      if {[llength $samples] >= 2} {
-        lassign [measure::line_fit $samples] slope intercept
-      } else {
-        lassign [lindex $samples 0] x v
-        set slope $slope6
-        set intercept [expr {$v - $slope6 * $x}]
-      }
-    } else {
-      if {[llength $samples] < 2} {
-        error "threshold $threshold has one sample"
-      }
-      lassign [measure::line_fit $samples] slope intercept
-    }
-    if {$slope <= 0.0} {
-      error "threshold $threshold has a comparator input that does not rise with the input"
-    }
-    dict set errors $threshold [expr {-$intercept / $slope - $threshold}]
-  }
-  return $errors
-}
-
-# Least-squares straight line through {x y} pairs: {slope intercept}.
-proc measure::line_fit {points} {
-  set count [llength $points]
-  set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-  foreach point $points {
-    lassign $point x y
-    set sx [expr {$sx + $x}]
-    set sy [expr {$sy + $y}]
-    set sxx [expr {$sxx + $x * $x}]
-    set sxy [expr {$sxy + $x * $y}]
-  }
-  set denominator [expr {$count * $sxx - $sx * $sx}]
-  if {$count < 2 || abs($denominator) < 1e-18} {
-    error "line fit needs two distinct points"
-  }
-  set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
-  return [list $slope [expr {($sy - $slope * $sx) / $count}]]
-}
-
 # Reads a record of numeric lines with exactly 'fields' numbers each.
 proc measure::read_records {path fields} {
   if {![file readable $path]} {
@@ -251,4 +167,100 @@ proc measure::read_records {path fields} {
     lappend records $values
   }
   return $records
+}
+
+# Trip points of a trip search. Each record is {index time trip}, one a phase: the indices
+# must run 1 to count and the report times must rise, so a stale or missing report fails.
+proc measure::phase_trips {records count} {
+  if {[llength $records] != $count} {
+    error "expected $count trip points, read [llength $records]"
+  }
+  set trips {}
+  set index 0
+  set last_time -1.0
+  foreach record $records {
+    incr index
+    if {[llength $record] != 3} {
+      error "trip record '$record' is not {index time trip}"
+    }
+    foreach value $record {
+      if {![string is double -strict $value]} {
+        error "trip record '$record' is not numeric"
+      }
+    }
+    lassign $record found time trip
+    if {round($found) != $index} {
+      error "trip record $found where record $index was due"
+    }
+    if {$time <= $last_time} {
+      error "trip record $index reported at $time, not after the one before"
+    }
+    set last_time $time
+    lappend trips [expr {double($trip)}]
+  }
+  return $trips
+}
+
+# Fails when a bisection result lies within one last step of its window's ends, where the
+# true trip point may lie outside the window.
+proc measure::inside_window {trip low high step} {
+  if {$high <= $low || $step <= 0.0} {
+    error "bad window $low .. $high (step $step)"
+  }
+  if {$trip <= $low + $step || $trip >= $high - $step} {
+    error "trip point $trip lies at the end of its search window $low .. $high"
+  }
+  return $trip
+}
+
+# Fine thresholds from the interp bench's bisection records. Each record is {t dx f}: a
+# conversion probing threshold t at t + dx/16 LSB returned fine code f. The fine code's bits
+# are the six decisions, step 1 first, so t is decided at the step of its lowest set bit and
+# the bits above it must be t's own; a record that left that path fails. Each threshold's
+# bracket runs from its highest probe below to its lowest probe above and must be closed and
+# no wider than 'width' LSB. Returns a dict of threshold -> error in LSB (bracket middle - t).
+proc measure::interp_brackets {records width} {
+  set below [dict create]
+  set above [dict create]
+  foreach record $records {
+    if {[llength $record] != 3} {
+      error "probe record '$record' is not {t dx f}"
+    }
+    foreach value $record {
+      if {![string is integer -strict $value]} {
+        error "probe record '$record' is not integer"
+      }
+    }
+    lassign $record t dx f
+    if {$t < 1 || $t > 63 || $f < 0 || $f > 63} {
+      error "probe record '$record' is out of range"
+    }
+    set low 0
+    while {!(($t >> $low) & 1)} { incr low }
+    if {($f >> ($low + 1)) != ($t >> ($low + 1))} {
+      error "probe of threshold $t at dx $dx gave fine code $f, whose decisions left the path of $t"
+    }
+    set x [expr {$t + $dx / 16.0}]
+    if {$f >= $t} {
+      if {![dict exists $above $t] || $x < [dict get $above $t]} { dict set above $t $x }
+    } else {
+      if {![dict exists $below $t] || $x > [dict get $below $t]} { dict set below $t $x }
+    }
+  }
+  set errors [dict create]
+  for {set t 1} {$t <= 63} {incr t} {
+    if {![dict exists $below $t] || ![dict exists $above $t]} {
+      error "threshold $t has no closed bracket (it lies outside its search window or was not probed)"
+    }
+    set low [dict get $below $t]
+    set high [dict get $above $t]
+    if {$high <= $low} {
+      error "threshold $t is decided high at $high LSB but low at $low LSB"
+    }
+    if {$high - $low > $width + 1e-9} {
+      error "threshold $t bracket $low .. $high is wider than $width LSB"
+    }
+    dict set errors $t [expr {($low + $high) / 2.0 - $t}]
+  }
+  return $errors
 }

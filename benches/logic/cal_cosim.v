@@ -3,13 +3,14 @@
 module cal_cosim (
   input  wire [4:0]  in_vec,     // clk_bit clk_s en cmp_fine steps
   output wire [31:0] out_a,      // conn_u[15:0] conn_l[15:0]
-  output wire [31:0] out_b,      // tsw su sl vsw eq clk_cmp_fine ra_trim[4:0] cmp_trim[5:0] offset_code[9:0] phase[1:0] report cal_valid pwr
-  output wire [31:0] out_c       // ra_cal[4:0] cmp_cal[5:0] active, 20 spare zeros
+  output wire [31:0] out_b,      // tsw su sl vsw eq clk_cmp_fine ra_trim[4:0] cmp_trim[8:0] offset_code[9:0] report cal_valid
+  output wire [31:0] out_c       // pwr phase[2:0] ra_cal[4:0] cmp_cal[8:0] active, 13 spare zeros
 );
 
   wire        clk_bit = in_vec[4];
   wire        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid, ra_short;
-  wire [5:0]  up, dn, cmp_trim;
+  wire [5:0]  up, dn;
+  wire [8:0]  cmp_trim;
   wire [15:0] conn_u, conn_l;
   wire [4:0]  ra_trim;
   wire [9:0]  code;
@@ -27,9 +28,9 @@ module cal_cosim (
   wire        active, t_su, t_sl, t_vsw, t_eq, t_clk_en, report;
   wire [15:0] t_conn_u, t_conn_l;
   wire [4:0]  t_ra_trim;
-  wire [5:0]  t_cmp_trim;
+  wire [8:0]  t_cmp_trim;
   wire [9:0]  offset_code;
-  wire [1:0]  phase;
+  wire [2:0]  phase;
 
   trip_search search (
     .clk_bit (clk_bit), .rst_n (pwr), .start (cal_valid), .steps (in_vec[0]), .cmp_fine (in_vec[1]),
@@ -43,7 +44,7 @@ module cal_cosim (
   assign out_b = {tsw,
                   active ? {t_su, t_sl, t_vsw, t_eq, t_clk_en && !clk_bit, t_ra_trim, t_cmp_trim}
                          : {su, sl, vsw, eq, clk_cmp_fine, ra_trim, cmp_trim},
-                  offset_code, phase, report, cal_valid, pwr};
-  assign out_c = {ra_trim, cmp_trim, active, 20'd0};
+                  offset_code, report, cal_valid};
+  assign out_c = {pwr, phase, ra_trim, cmp_trim, active, 13'd0};
 
 endmodule

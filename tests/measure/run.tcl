@@ -98,43 +98,68 @@ check [expr {[near $worst 0.7 1e-12] && [near $signed -0.7 1e-12]}] "worst of th
 fails {measure::worst_abs {}} "no values"
 fails {measure::worst_abs {0.1 none}} "a garbled value"
 
-# interpolated thresholds: a linear comparator input per step with known threshold errors
-proc interp_records {shift slopes} {
+# interpolated thresholds: a bisection by whole conversions of a fine stage with known
+# thresholds, as the interp bench runs it
+proc fine_code {thresholds x} {
+  set f 0
+  for {set t 1} {$t <= 63} {incr t} {
+    if {$x >= [lindex $thresholds $t]} { set f $t }
+  }
+  return $f
+}
+proc probe_records {errors} {
+  set thresholds [list 0.0]
+  for {set t 1} {$t <= 63} {incr t} { lappend thresholds [expr {$t + [apply $errors $t]}] }
   set records {}
-  set positions {}
-  for {set j 1} {$j < 64} {incr j 2} { lappend positions $j }
-  lappend positions 31.5
-  foreach x $positions {
-    set record [list $x]
-    set nu 1
-    for {set k 1} {$k <= 6} {incr k} {
-      set threshold [expr {$nu * (1 << (6 - $k))}]
-      set actual [expr {$threshold + [apply $shift $threshold]}]
-      lappend record [expr {[lindex $slopes [expr {$k - 1}]] * ($x - $actual)}]
-      if {$k < 6} { set nu [expr {$x > $threshold ? 2 * $nu + 1 : 2 * $nu - 1}] }
+  for {set t 1} {$t <= 63} {incr t} {
+    set low -8
+    set high 8
+    while {$high - $low > 2} {
+      set dx [expr {($low + $high) >> 1}]
+      set f [fine_code $thresholds [expr {$t + $dx / 16.0}]]
+      lappend records [list $t $dx $f]
+      if {$f >= $t} { set high $dx } else { set low $dx }
     }
-    lappend records $record
   }
   return $records
 }
-set slopes {0.02 0.05 0.09 0.2 0.35 0.7}
-set errors [measure::interp_thresholds [interp_records {{t} {expr {0.3}}} $slopes]]
-check [expr {[dict size $errors] == 63}] "63 thresholds found ([dict size $errors])"
+set errors [measure::interp_brackets [probe_records {{t} {expr {0.0}}}] 0.125]
+check [expr {[dict size $errors] == 63}] "63 thresholds bracketed ([dict size $errors])"
 set all_near 1
-dict for {t e} $errors { if {![near $e 0.3 1e-9]} { set all_near 0 } }
-check $all_near "a common shift of 0.3 LSB on every threshold"
-set errors [measure::interp_thresholds [interp_records {{t} {expr {$t == 16 ? 0.25 : ($t == 47 ? -0.15 : 0.0)}}} $slopes]]
-check [expr {[near [dict get $errors 16] 0.25 1e-9] && [near [dict get $errors 47] -0.15 1e-9]
-             && [near [dict get $errors 17] 0.0 1e-9]}] "even and odd threshold errors recovered"
-set falling {}
-foreach record [interp_records {{t} {expr {0.0}}} $slopes] {
-  set row [list [lindex $record 0]]
-  foreach v [lrange $record 1 end] { lappend row [expr {-$v}] }
-  lappend falling $row
-}
-fails {measure::interp_thresholds $falling} "a comparator input of the wrong sign"
-fails {measure::interp_thresholds [lrange [interp_records {{t} {expr {0.0}}} $slopes] 0 end-1]} "a record without the step-6 slope"
-fails {measure::interp_thresholds {{1 2 3}}} "a short record"
+dict for {t e} $errors { if {abs($e) > 0.0625 + 1e-9} { set all_near 0 } }
+check $all_near "ideal thresholds within 1/16 LSB"
+set errors [measure::interp_brackets [probe_records {{t} {expr {$t == 32 ? 0.3 : ($t == 17 ? -0.22 : 0.0)}}}] 0.125]
+check [expr {abs([dict get $errors 32] - 0.3) <= 0.0625 && abs([dict get $errors 17] + 0.22) <= 0.0625
+             && abs([dict get $errors 33]) <= 0.0625}] "a step-1 and a step-6 error recovered with their signs"
+set doubled [measure::interp_brackets [probe_records {{t} {expr {$t == 32 ? 0.2 : 0.0}}}] 0.125]
+set single [measure::interp_brackets [probe_records {{t} {expr {$t == 32 ? 0.1 : 0.0}}}] 0.125]
+check [expr {[dict get $doubled 32] - [dict get $single 32] > 0.04}] "twice the error reads larger"
+set records [probe_records {{t} {expr {0.0}}}]
+check [expr {[dict size [measure::interp_brackets [lreverse $records] 0.125]] == 63}] "records in either order"
+fails {measure::interp_brackets [lrange $records 3 end] 0.125} "a threshold never probed"
+check [expr {[dict size [measure::interp_brackets [linsert $records 0 {32 0 40}] 0.125]] == 63}] "any code is on the path of threshold 32"
+fails {measure::interp_brackets [linsert $records 0 {33 0 40}] 0.125} "a decision off the path of threshold 33"
+fails {measure::interp_brackets [linsert $records 0 {5 -7 5}] 0.125} "a threshold decided high below where it is decided low"
+fails {measure::interp_brackets [probe_records {{t} {expr {$t == 9 ? 0.6 : 0.0}}}] 0.125} "a threshold outside its window"
+fails {measure::interp_brackets [lreplace $records 0 0 {1 x 0}] 0.125} "a garbled record"
+fails {measure::interp_brackets [lreplace $records 0 0 {1 0}] 0.125} "a short record"
+fails {measure::interp_brackets $records 0.05} "brackets wider than asked"
+
+# trip-search records: in order with rising times; stale, missing or garbled reports fail
+set trips [measure::phase_trips {{1 1.1e-6 -0.0012} {2 1.5e-6 0.0031} {3 1.9e-6 -4.5e-5}} 3]
+check [expr {[near [lindex $trips 0] -0.0012 1e-12] && [near [lindex $trips 2] -4.5e-5 1e-12]}] "trips in order ($trips)"
+fails {measure::phase_trips {{1 1.1e-6 -0.0012} {2 1.1e-6 -0.0012}} 2} "a stale repeated report"
+fails {measure::phase_trips {{1 1.1e-6 0.001}} 2} "a missing report"
+fails {measure::phase_trips {{2 1.1e-6 0.001} {1 1.5e-6 0.002}} 2} "reports swapped"
+fails {measure::phase_trips {{1 1.1e-6 x} {2 1.5e-6 0.0}} 2} "a garbled trip"
+fails {measure::phase_trips {{1 0.001} {2 0.0}} 2} "records without their times"
+
+# search windows: a result within one step of either end fails, inside passes
+check [near [measure::inside_window 3.9e-3 -4e-3 4e-3 31.25e-6] 3.9e-3 1e-12] "a trip inside its window"
+check [near [measure::inside_window -3.9e-3 -4e-3 4e-3 31.25e-6] -3.9e-3 1e-12] "a negative trip inside its window"
+fails {measure::inside_window 3.984e-3 -4e-3 4e-3 31.25e-6} "a trip at the top of its window"
+fails {measure::inside_window -3.984e-3 -4e-3 4e-3 31.25e-6} "a trip at the bottom of its window"
+fails {measure::inside_window 0.0 4e-3 -4e-3 31.25e-6} "a window given high to low"
 
 # numeric records of a fixed width
 set records [measure::read_records [file join $case_dir levels_two_fields.txt] 2]

@@ -5,7 +5,7 @@ module ideal_frontend #(
   parameter real RA_OFFSET_V   = 0.004,    // input-referred
   parameter real CMP_OFFSET_V  = -0.003,
   parameter real RA_TRIM_STEP  = 0.0009,   // input-referred
-  parameter real CMP_TRIM_STEP = 0.0005
+  parameter real CMP_TRIM_STEP = 0.0001
 ) (
   input  real         vin,            // differential, volts
   input  logic        pwr, trk, tsw, rsw,
@@ -14,7 +14,7 @@ module ideal_frontend #(
   input  logic        su, sl, vsw, eq,
   input  logic [15:0] conn_u, conn_l,
   input  logic [4:0]  ra_trim,
-  input  logic [5:0]  cmp_trim,
+  input  logic [8:0]  cmp_trim,
   input  logic        ra_short,
   output logic        cmp_coarse, cmp_fine
 );
@@ -64,7 +64,7 @@ module ideal_frontend #(
 
   always @(posedge clk_cmp_coarse) cmp_coarse = dac - sampled > 0.0;
   always @(posedge clk_cmp_fine)
-    cmp_fine = top_fine + CMP_OFFSET_V + (real'(cmp_trim) - 32.0) * CMP_TRIM_STEP > 0.0;
+    cmp_fine = top_fine + CMP_OFFSET_V + (real'(cmp_trim) - 256.0) * CMP_TRIM_STEP > 0.0;
 
   initial begin
     cmp_coarse = 1'b0;

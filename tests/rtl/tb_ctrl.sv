@@ -9,7 +9,8 @@ module tb_ctrl;
   real  vin = 0.0;
 
   logic        pwr, trk, tsw, rsw, clk_cmp_coarse, clk_cmp_fine, su, sl, vsw, eq, done, cal_valid, ra_short;
-  logic [5:0]  up, dn, cmp_trim;
+  logic [5:0]  up, dn;
+  logic [8:0]  cmp_trim;
   logic [15:0] conn_u, conn_l;
   logic [4:0]  ra_trim;
   logic [9:0]  code;
@@ -123,7 +124,7 @@ module tb_ctrl;
           $sformatf("codes only for samples taken after calibration (%0d codes, %0d edges)", done_count, edges_after_cal));
     check($abs((real'(ra_trim) - 16.0) * 0.0009 + 0.004) <= 0.00046,
           $sformatf("RA trim rounds (code %0d)", ra_trim));
-    check($abs((real'(cmp_trim) - 32.0) * 0.0005 - 0.003) <= 0.0005,
+    check($abs((real'(cmp_trim) - 256.0) * 0.0001 - 0.003) <= 0.0001,
           $sformatf("comparator trim (code %0d)", cmp_trim));
 
     // single shot, and the first conversion after calibration

@@ -21,3 +21,10 @@ These are the simulator traps met while building the benches, and how each bench
 - A mid-line `*` is not a comment in a netlist; device comments start with `;` or `$`.
 - The whole-ADC benches start with `uic`. Their operating point does not converge with the
   arrays' floating top plates, and ngspice then gives up the transient.
+- The transient benches run with `.options klu` and a 1 ns step ceiling (`.tran 1n`) instead of
+  Sparse and 0.1 ns. The edges and the comparator's regeneration still set the step where it
+  matters. On the whole-ADC adc_dc bench, with the circuit as it stood before the 9-bit
+  comparator trim, the seven codes were identical with both settings at tt and at ss_cold, and
+  the runs took 813 instead of 854 CPU seconds at tt and 855 instead of 887 at ss_cold (four
+  runs sharing the machine with other work, so the saving is only indicative). KLU is never
+  used for `.noise`, which it breaks.
