@@ -5,9 +5,9 @@ RTL      := rtl/fine_sar_rule.sv rtl/sar_ctrl.sv
 COSIM    := $(BUILD)/cosim/adc_cosim.so $(BUILD)/cosim/cal_cosim.so $(BUILD)/cosim/interp_cosim.so
 IVERILOG := iverilog -g2012 -Wno-sensitivity-entire-vector
 
-.PHONY: all cosim test test-rtl test-measure sine signoff clean
+.PHONY: all cosim layout test test-rtl test-measure sine signoff crossed clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -26,6 +26,16 @@ $(BUILD)/cosim/cal_cosim.so: $(RTL) benches/logic/trip_search.sv benches/logic/c
 	$(call vlnggen,cal_cosim,$(RTL) benches/logic/trip_search.sv benches/logic/cal_cosim.v)
 
 test: test-rtl test-measure
+
+# the drawn fine array: Magic writes build/layout/fine_array.gds and its cells
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/fine_array.gds
+
+$(BUILD)/layout/fine_array.gds: layout/fine_array.tcl
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fine_array.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
+	test -f $@
 
 RTL_TESTS := fine_rule ctrl trip_search interp_search
 
@@ -65,6 +75,19 @@ sine: cosim
 
 signoff: cosim
 	signoff run signoff/adc.toml
+
+# each block's shortest bench at the crossed corners, outside CI; a failed run stays in the table
+CROSSED_CORNERS := ss_cold_high ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
+CROSSED_BENCHES := ra bootstrap cdac_coarse comp_fine
+CROSSED_LOGS    := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),$(BUILD)/crossed/$(b).$(c).log))
+
+crossed: $(CROSSED_LOGS)
+	tclsh scripts/crossed_table.tcl $(BUILD)/crossed > doc/crossed_corners.md
+
+$(BUILD)/crossed/%.log: cosim
+	mkdir -p $(BUILD)/crossed
+	-signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 --out $(BUILD)/crossed/$* > $@ 2>&1
 
 clean:
 	rm -rf $(BUILD)

@@ -54,12 +54,13 @@ xtopswp topp tswb vcm vdda sg13_lv_pmos w=12u l=0.25u ng=4 as=3.18p ad=2.28p ps=
 xtopswn topn tswb vcm vdda sg13_lv_pmos w=12u l=0.25u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u
 
 * residue: the bottoms of the other 30 units step once the top plates are held, by
-* (x - 48) * 1.6667 mV differential for a fine position x in LSB (stim = 16 x)
+* (16 - x) * 1.6667 mV differential for a fine position x in LSB (stim = 16 x). With the AUX
+* and TEM steps that puts the upper residue 64 - x LSB above zero, so fine code x lies at x.
 bstim xpos 0 v = ((v(st10) > {vddd/2}) * 1024 + (v(st9) > {vddd/2}) * 512 + (v(st8) > {vddd/2}) * 256
 + + (v(st7) > {vddd/2}) * 128 + (v(st6) > {vddd/2}) * 64 + (v(st5) > {vddd/2}) * 32 + (v(st4) > {vddd/2}) * 16
 + + (v(st3) > {vddd/2}) * 8 + (v(st2) > {vddd/2}) * 4 + (v(st1) > {vddd/2}) * 2 + (v(st0) > {vddd/2})) / 16
-binp_s binp_s 0 v = 0.6 + 0.5 * (v(xpos) - 48) * 0.1 / 60
-binn_s binn_s 0 v = 0.6 - 0.5 * (v(xpos) - 48) * 0.1 / 60
+binp_s binp_s 0 v = 0.6 + 0.5 * (16 - v(xpos)) * 0.1 / 60
+binn_s binn_s 0 v = 0.6 - 0.5 * (16 - v(xpos)) * 0.1 / 60
 rinp binp_s binp 100
 rinn binn_s binn 100
 xcinp topp binp cap_cmim w=4.03u l=4.03u m=60
@@ -98,8 +99,8 @@ xn y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output at vrefp while the gate is low, at vrefn while it is high
 .subckt bench_refswitch out g vrefp vrefn vdd vss w_p=1u w_n=0.6u
-xp out g vrefp vdd sg13_lv_pmos w={w_p} l=0.13u as={w_p*0.34} ad={w_p*0.34} ps={2*w_p+0.68u} pd={2*w_p+0.68u}
-xn out g vrefn vss sg13_lv_nmos w={w_n} l=0.13u as={w_n*0.34} ad={w_n*0.34} ps={2*w_n+0.68u} pd={2*w_n+0.68u}
+xp out g vrefp vdd sg13_lv_pmos w={w_p} l=0.13u as={w_p*0.34e-6} ad={w_p*0.34e-6} ps={2*w_p+0.68e-6} pd={2*w_p+0.68e-6}
+xn out g vrefn vss sg13_lv_nmos w={w_n} l=0.13u as={w_n*0.34e-6} ad={w_n*0.34e-6} ps={2*w_n+0.68e-6} pd={2*w_n+0.68e-6}
 .ends bench_refswitch
 
 * clocks in step; conversions every 100 ns from 800 ns, after calibration has ended

@@ -1,16 +1,20 @@
-ra testbench: bias, residue amplifier and trim, loaded by the fine array
+ra testbench: bias, residue amplifier and trim, loaded by one fine sub-array
 
 * supplies
 vdda vdda 0 {vdd}
 vss vss 0 0
 vcm cm 0 0.9
+vfcm fcm_s 0 0.9
+rfcm fcm_s fcm 10
+cfcm fcm 0 200p
 
 * bias current, 20 Mohm source impedance
 ibsrc 0 ibias 10u
 rbsrc ibias 0 20meg
 
-* enable, high for the DC runs, low for the first 50 ns of the transient
-ven enr 0 dc {vdd} pulse(0 {vdd} 50n 100p 100p 1 2)
+* enable, high in every DC run
+.param en0={vdd} ten=50n
+ven enr 0 pwl(0 {en0} {ten} {en0} {ten+100p} {vdd})
 ren enr en 100
 
 * trim code 16
@@ -20,8 +24,9 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* differential input on the coarse top-plate capacitance, 2L step at 400 ns
-vdiff diff 0 dc 0 pwl(0 -0.05 400n -0.05 400.05n 0.05)
+* differential input on the coarse top-plate capacitance, one 2L step
+.param vbase=0 vpre=0 vpost=0 tstep=2n
+vdiff diff 0 pwl(0 {vbase+vpre} {tstep} {vbase+vpre} {tstep+50p} {vbase+vpost})
 einp srcp cm diff 0 0.5
 einn srcn cm diff 0 -0.5
 rinp srcp inp 400
@@ -32,19 +37,30 @@ xcinn inn vss cap_cmim w=32.66u l=32.66u
 xbias ibias en nbias pbias vdda vss bias
 xdut inp inn outp outn nbias pbias t0 t1 t2 t3 t4 vss vdda vss ra
 
-* fine array estimate, closed pmos sampling switch and one sub-array
-* The 24 um switch is about 350 ohm at the ss_cold output level, near what the
-* fine array needs there to settle its own share in time.
-xswp loadp vss outp vdda sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u
-xswn loadn vss outn vdda sg13_lv_pmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.6u pd=27u
-xclp cm loadp cap_cmim w=19.32u l=19.32u
-xcln cm loadn cap_cmim w=19.32u l=19.32u
+* fine array, CDAC_L following the RA
+.param su_level=0 sl_level={vdd}
+cw_outp outp 0 15f  ; route to the fine array
+cw_outn outn 0 15f  ; route to the fine array
+xfine outp outn ftopp ftopn fcm su sl
++ conn conn conn conn conn conn conn conn conn conn conn conn conn conn conn conn
++ conn conn conn conn conn conn conn conn conn conn conn conn conn conn conn conn
++ vsw eq vdda vss fine_array
+vsu su_s 0 {su_level}
+rsu su_s su 100
+vsl sl_s 0 {sl_level}
+rsl sl_s sl 100
+vvsw vsw_s 0 {vdd}
+rvsw vsw_s vsw 100
+veq eq_s 0 {vdd}
+req eq_s eq 100
+vconn conn_s 0 0
+rconn conn_s conn 100
 
 .csparam vsup = {vdd}
 
 .control
-save v(outp) v(outn) v(loadp) v(loadn) v(xdut.sp) v(xdut.sn) v(ibias) i(vdda) v(nbias) v(pbias)
-save @n.xdut.xm1.nsg13_lv_nmos[vdss] @n.xdut.xm2.nsg13_lv_nmos[vdss]
+save outp outn inp inn xfine.bl1p xfine.bl1n xfine.bl16p xfine.bl16n ibias i(vdda)
+save @n.xdut.xm1.nsg13_lv_nmos[vdss] @n.xdut.xm2.nsg13_lv_nmos[vdss] xdut.sp xdut.sn
 
 * DC transfer
 dc vdiff -0.1 0.1 0.001
@@ -70,21 +86,22 @@ if vecmin(m2) * 1000 < margin
   let margin = vecmin(m2) * 1000
 end
 let vocm = (v(outp)[100] + v(outn)[100]) / 2
+let current = -i(vdda)[100] * 1e6
+let vbias = v(ibias)[100]
+let power = (current * 1e-6 * vsup + vbias * 10u) * 1000
 echo "gain = $&gain0"
 echo "gain_ratio_50mv = $&ratio50"
 echo "gain_ratio_75mv = $&ratio75"
 echo "margin_mv = $&margin"
 echo "output_cm_v = $&vocm"
+echo "current_ua = $&current"
+echo "power_mw = $&power"
 echo "ratios at -75 $&rn75, -50 $&rn50, +50 $&rp50, +75 $&rp75"
 
 * trim codes 16, 0 and 31
 op
 let off = v(outp) - v(outn)
 alter vt4 dc=0
-alter vt3 dc=0
-alter vt2 dc=0
-alter vt1 dc=0
-alter vt0 dc=0
 op
 let off = v(outp) - v(outn)
 alter vt4 dc=vsup
@@ -110,39 +127,175 @@ echo "offset_mv = $&offset"
 echo "trim_reach_mv = $&reach"
 echo "trim_step_mv = $&step"
 echo "trim reach up $&reachp, down $&reachn"
-alter vt3 dc=0
-alter vt2 dc=0
-alter vt1 dc=0
-alter vt0 dc=0
 
-* enable and settling
-alter ven dc=0
-alter vdiff dc=-0.05
-tran 20p 480n
-let vl = v(loadp) - v(loadn)
+* input that nulls code 31, refined once
+let null31 = -off31 / gain0
+set null31 = "$&null31"
+alter vdiff dc=$null31
+op
+let null31 = $null31 - (v(outp) - v(outn)) / dc1.gain0
+set null31 = "$&null31"
+echo "code 31 nulled at $null31 V"
+
+* start-up: enable at 50 ns with trim code 31, first RA trial 280 ns later
+alterparam en0 = 0
+alterparam vbase = $null31
+reset
+alter vt3 dc=vsup
+alter vt2 dc=vsup
+alter vt1 dc=vsup
+alter vt0 dc=vsup
+tran 100p 340n
+let vs = v(outp) - v(outn)
 meas tran ioff avg i(vdda) from=20n to=50n
-meas tran ion avg i(vdda) from=350n to=400n
-meas tran vbias avg v(ibias) from=350n to=400n
-meas tran vfinal avg vl from=470n to=480n
-meas tran vstart avg vl from=390n to=400n
-let vup = 0.99 * vstart
-meas tran tup when vl=vup cross=last from=50n to=400n
-meas tran v225 find vl at=422.5n
-meas tran v406 find vl at=406n
-meas tran v415 find vl at=415n
-let gain0 = dc1.gain0
-let err = abs(v225 - vfinal) / gain0 * 1000
-let tau = 9 / ln(abs(v406 - vfinal) / abs(v415 - vfinal))
-let current = -ion * 1e6
+meas tran vtrial find vs at=330n
 let currentoff = -ioff * 1e6
-let power = (-ion * vsup + vbias * 10u) * 1000
-let startup = (tup - 50n) * 1e9
-echo "startup_ns = $&startup"
+echo "current_off_ua = $&currentoff"
+set vtrial = "$&vtrial"
+alterparam en0 = $&vsup
+reset
+alter vt3 dc=vsup
+alter vt2 dc=vsup
+alter vt1 dc=vsup
+alter vt0 dc=vsup
+op
+let vsettled = v(outp) - v(outn)
+let serr = abs($vtrial - vsettled) / dc1.gain0 * 1000
+echo "startup_offset_error_mv = $&serr"
+
+* settling: 2L steps from the opposite residue to +1.5L, -1.5L, +2L and -2L,
+* each sampled 22.5 ns after the step and compared with the operating point there
+alterparam vbase = 0
+alterparam vpre = -0.025
+alterparam vpost = 0.075
+reset
+tran 100p 30n 0 20p
+let e1 = v(xfine.bl1p) - v(xfine.bl1n)
+let e16 = v(xfine.bl16p) - v(xfine.bl16n)
+meas tran a1 find e1 at=24.5n
+meas tran a16 find e16 at=24.5n
+meas tran a6 find e16 at=6n
+meas tran a15 find e16 at=15n
+set p1 = "$&a1"
+set p16 = "$&a16"
+set p6 = "$&a6"
+set p15 = "$&a15"
+alter vdiff dc=0.075
+op
+let fin = v(outp) - v(outn)
+let gl = dc1.g[175]
+let err1 = abs($p1 - fin) / gl * 1000
+let err16 = abs($p16 - fin) / gl * 1000
+if err16 gt err1
+  let err1 = err16
+end
+let tau1 = 9 / ln(abs($p6 - fin) / abs($p15 - fin))
+echo "settle +1.5L: $&err1 mV, tau $&tau1 ns"
+set err1 = "$&err1"
+set tau1 = "$&tau1"
+
+alterparam vpre = 0.025
+alterparam vpost = -0.075
+reset
+tran 100p 30n 0 20p
+let e1 = v(xfine.bl1p) - v(xfine.bl1n)
+let e16 = v(xfine.bl16p) - v(xfine.bl16n)
+meas tran b1 find e1 at=24.5n
+meas tran b16 find e16 at=24.5n
+meas tran b6 find e16 at=6n
+meas tran b15 find e16 at=15n
+set p1 = "$&b1"
+set p16 = "$&b16"
+set p6 = "$&b6"
+set p15 = "$&b15"
+alter vdiff dc=-0.075
+op
+let fin = v(outp) - v(outn)
+let gl = dc1.g[25]
+let err2 = abs($p1 - fin) / gl * 1000
+if abs($p16 - fin) / gl * 1000 gt err2
+  let err2 = abs($p16 - fin) / gl * 1000
+end
+let tau2 = 9 / ln(abs($p6 - fin) / abs($p15 - fin))
+echo "settle -1.5L: $&err2 mV, tau $&tau2 ns"
+set err2 = "$&err2"
+set tau2 = "$&tau2"
+
+alterparam vpre = 0
+alterparam vpost = 0.1
+reset
+tran 100p 30n 0 20p
+let e1 = v(xfine.bl1p) - v(xfine.bl1n)
+let e16 = v(xfine.bl16p) - v(xfine.bl16n)
+meas tran c1 find e1 at=24.5n
+meas tran c16 find e16 at=24.5n
+meas tran c6 find e16 at=6n
+meas tran c15 find e16 at=15n
+set p1 = "$&c1"
+set p16 = "$&c16"
+set p6 = "$&c6"
+set p15 = "$&c15"
+alter vdiff dc=0.1
+op
+let fin = v(outp) - v(outn)
+let gl = dc1.g[200]
+let err3 = abs($p1 - fin) / gl * 1000
+if abs($p16 - fin) / gl * 1000 gt err3
+  let err3 = abs($p16 - fin) / gl * 1000
+end
+let tau3 = 9 / ln(abs($p6 - fin) / abs($p15 - fin))
+echo "settle +2L: $&err3 mV, tau $&tau3 ns"
+set err3 = "$&err3"
+set tau3 = "$&tau3"
+
+alterparam vpost = -0.1
+reset
+tran 100p 30n 0 20p
+let e1 = v(xfine.bl1p) - v(xfine.bl1n)
+let e16 = v(xfine.bl16p) - v(xfine.bl16n)
+meas tran d1 find e1 at=24.5n
+meas tran d16 find e16 at=24.5n
+meas tran d6 find e16 at=6n
+meas tran d15 find e16 at=15n
+set p1 = "$&d1"
+set p16 = "$&d16"
+set p6 = "$&d6"
+set p15 = "$&d15"
+alter vdiff dc=-0.1
+op
+let fin = v(outp) - v(outn)
+let gl = dc1.g[0]
+let err4 = abs($p1 - fin) / gl * 1000
+if abs($p16 - fin) / gl * 1000 gt err4
+  let err4 = abs($p16 - fin) / gl * 1000
+end
+let tau4 = 9 / ln(abs($p6 - fin) / abs($p15 - fin))
+echo "settle -2L: $&err4 mV, tau $&tau4 ns"
+set err4 = "$&err4"
+set tau4 = "$&tau4"
+
+let err = $err1
+if $err2 gt err
+  let err = $err2
+end
+if $err3 gt err
+  let err = $err3
+end
+if $err4 gt err
+  let err = $err4
+end
+let tau = $tau1
+if $tau2 gt tau
+  let tau = $tau2
+end
+if $tau3 gt tau
+  let tau = $tau3
+end
+if $tau4 gt tau
+  let tau = $tau4
+end
 echo "settle_error_mv = $&err"
 echo "tau_ns = $&tau"
-echo "current_ua = $&current"
-echo "current_off_ua = $&currentoff"
-echo "power_mw = $&power"
 .endc
 
 .end

@@ -15,7 +15,7 @@ cw_nbias nbias 0 8f
 
 * pmos reference
 xmpsink pbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; half the diode, 5 uA
-xmpdiode pbias pbias vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u  ; 4 fingers, RA sources are 41 of them
+xmpdiode pbias pbias vdda vdda sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u  ; 4 fingers, RA sources are 42 of them
 cw_pbias pbias 0 5f
 
 * power-down clamps

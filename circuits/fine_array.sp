@@ -78,129 +78,105 @@ xcl16_inv_p cl16_b cl16 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=
 xvsw_p topp vsw_b vcm vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ holds 1 pF at vcm, tau 2 ns
 xvsw_n topn vsw_b vcm vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ same as vsw_p
 xeq topp eq_b topn vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ carries the differential sampling current
-cw_topp topp vss 5f  $ top-plate route
-cw_topn topn vss 5f  $ top-plate route
-cw_rap rap vss 4f  $ route to the RA
-cw_ran ran vss 4f  $ route to the RA
 
 * CDAC_U group 1
-xsu1p bu1p su_b rap vdda sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  $ 1 x 0.6 um: same charge per unit in every group
+xsu1p bu1p su_b rap vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 1 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu1p1 topp bu1p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu1p bu1p vss 0.4f  $ bottom route
-xsu1n bu1n su_b ran vdda sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  $ 1 x 0.6 um: same charge per unit in every group
+xsu1n bu1n su_b ran vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 1 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu1n1 topn bu1n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu1n bu1n vss 0.4f  $ bottom route
-xku1 bu1p cu1_b bu1n vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 1 x 0.15 um: settles in 2 ns
+xku1 bu1p cu1_b bu1n vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u  $ 1 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 2
-xsu2p bu2p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu2p bu2p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu2p1 topp bu2p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu2p2 topp bu2p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu2p bu2p vss 0.5f  $ bottom route
-xsu2n bu2n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu2n bu2n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu2n1 topn bu2n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu2n2 topn bu2n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu2n bu2n vss 0.5f  $ bottom route
-xku2 bu2p cu2_b bu2n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xku2 bu2p cu2_b bu2n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 3
-xsu3p bu3p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu3p bu3p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu3p1 topp bu3p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu3p2 topp bu3p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu3p bu3p vss 0.5f  $ bottom route
-xsu3n bu3n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu3n bu3n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu3n1 topn bu3n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu3n2 topn bu3n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu3n bu3n vss 0.5f  $ bottom route
-xku3 bu3p cu3_b bu3n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xku3 bu3p cu3_b bu3n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 4
-xsu4p bu4p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu4p bu4p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu4p1 topp bu4p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu4p2 topp bu4p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu4p bu4p vss 0.5f  $ bottom route
-xsu4n bu4n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu4n bu4n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu4n1 topn bu4n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu4n2 topn bu4n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu4n bu4n vss 0.5f  $ bottom route
-xku4 bu4p cu4_b bu4n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xku4 bu4p cu4_b bu4n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 5
-xsu5p bu5p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu5p bu5p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu5p1 topp bu5p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu5p2 topp bu5p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu5p bu5p vss 0.5f  $ bottom route
-xsu5n bu5n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu5n bu5n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu5n1 topn bu5n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu5n2 topn bu5n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu5n bu5n vss 0.5f  $ bottom route
-xku5 bu5p cu5_b bu5n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xku5 bu5p cu5_b bu5n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 6
-xsu6p bu6p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu6p bu6p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu6p1 topp bu6p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu6p2 topp bu6p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu6p bu6p vss 0.5f  $ bottom route
-xsu6n bu6n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu6n bu6n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu6n1 topn bu6n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu6n2 topn bu6n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu6n bu6n vss 0.5f  $ bottom route
-xku6 bu6p cu6_b bu6n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xku6 bu6p cu6_b bu6n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 7
-xsu7p bu7p su_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsu7p bu7p su_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu7p1 topp bu7p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu7p2 topp bu7p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu7p3 topp bu7p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu7p4 topp bu7p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu7p bu7p vss 0.7f  $ bottom route
-xsu7n bu7n su_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsu7n bu7n su_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu7n1 topn bu7n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu7n2 topn bu7n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu7n3 topn bu7n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu7n4 topn bu7n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu7n bu7n vss 0.7f  $ bottom route
-xku7 bu7p cu7_b bu7n vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 4 x 0.15 um: settles in 2 ns
+xku7 bu7p cu7_b bu7n vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.402p ad=0.402p ps=5.36u pd=5.36u  $ 4 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 8
-xsu8p bu8p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu8p bu8p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu8p1 topp bu8p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu8p2 topp bu8p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu8p bu8p vss 0.5f  $ bottom route
-xsu8n bu8n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu8n bu8n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu8n1 topn bu8n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu8n2 topn bu8n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu8n bu8n vss 0.5f  $ bottom route
-xku8 bu8p cu8_b bu8n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xku8 bu8p cu8_b bu8n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 9
-xsu9p bu9p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu9p bu9p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu9p1 topp bu9p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu9p2 topp bu9p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu9p bu9p vss 0.5f  $ bottom route
-xsu9n bu9n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu9n bu9n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu9n1 topn bu9n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu9n2 topn bu9n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu9n bu9n vss 0.5f  $ bottom route
-xku9 bu9p cu9_b bu9n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xku9 bu9p cu9_b bu9n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 10
-xsu10p bu10p su_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsu10p bu10p su_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu10p1 topp bu10p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu10p2 topp bu10p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu10p3 topp bu10p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu10p4 topp bu10p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu10p bu10p vss 0.7f  $ bottom route
-xsu10n bu10n su_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsu10n bu10n su_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu10n1 topn bu10n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu10n2 topn bu10n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu10n3 topn bu10n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu10n4 topn bu10n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu10n bu10n vss 0.7f  $ bottom route
-xku10 bu10p cu10_b bu10n vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 4 x 0.15 um: settles in 2 ns
+xku10 bu10p cu10_b bu10n vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.402p ad=0.402p ps=5.36u pd=5.36u  $ 4 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 11
-xsu11p bu11p su_b rap vdda sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ 8 x 0.6 um: same charge per unit in every group
+xsu11p bu11p su_b rap vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.632p ad=1.632p ps=15.04u pd=15.04u  $ 8 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu11p1 topp bu11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11p2 topp bu11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11p3 topp bu11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -209,8 +185,7 @@ xcu11p5 topp bu11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11p6 topp bu11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11p7 topp bu11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11p8 topp bu11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu11p bu11p vss 1.1f  $ bottom route
-xsu11n bu11n su_b ran vdda sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ 8 x 0.6 um: same charge per unit in every group
+xsu11n bu11n su_b ran vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.632p ad=1.632p ps=15.04u pd=15.04u  $ 8 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu11n1 topn bu11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11n2 topn bu11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11n3 topn bu11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -219,48 +194,41 @@ xcu11n5 topn bu11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11n6 topn bu11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11n7 topn bu11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu11n8 topn bu11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu11n bu11n vss 1.1f  $ bottom route
-xku11 bu11p cu11_b bu11n vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 8 x 0.15 um: settles in 2 ns
+xku11 bu11p cu11_b bu11n vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.804p ad=0.804p ps=10.72u pd=10.72u  $ 8 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 12
-xsu12p bu12p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu12p bu12p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu12p1 topp bu12p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu12p2 topp bu12p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu12p bu12p vss 0.5f  $ bottom route
-xsu12n bu12n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu12n bu12n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu12n1 topn bu12n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu12n2 topn bu12n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu12n bu12n vss 0.5f  $ bottom route
-xku12 bu12p cu12_b bu12n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xku12 bu12p cu12_b bu12n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 13
-xsu13p bu13p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu13p bu13p su_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu13p1 topp bu13p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu13p2 topp bu13p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu13p bu13p vss 0.5f  $ bottom route
-xsu13n bu13n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsu13n bu13n su_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu13n1 topn bu13n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu13n2 topn bu13n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu13n bu13n vss 0.5f  $ bottom route
-xku13 bu13p cu13_b bu13n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xku13 bu13p cu13_b bu13n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 14
-xsu14p bu14p su_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsu14p bu14p su_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu14p1 topp bu14p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu14p2 topp bu14p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu14p3 topp bu14p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu14p4 topp bu14p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu14p bu14p vss 0.7f  $ bottom route
-xsu14n bu14n su_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsu14n bu14n su_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu14n1 topn bu14n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu14n2 topn bu14n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu14n3 topn bu14n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu14n4 topn bu14n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu14n bu14n vss 0.7f  $ bottom route
-xku14 bu14p cu14_b bu14n vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 4 x 0.15 um: settles in 2 ns
+xku14 bu14p cu14_b bu14n vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.402p ad=0.402p ps=5.36u pd=5.36u  $ 4 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 15
-xsu15p bu15p su_b rap vdda sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ 8 x 0.6 um: same charge per unit in every group
+xsu15p bu15p su_b rap vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.632p ad=1.632p ps=15.04u pd=15.04u  $ 8 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu15p1 topp bu15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15p2 topp bu15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15p3 topp bu15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -269,8 +237,7 @@ xcu15p5 topp bu15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15p6 topp bu15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15p7 topp bu15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15p8 topp bu15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu15p bu15p vss 1.1f  $ bottom route
-xsu15n bu15n su_b ran vdda sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ 8 x 0.6 um: same charge per unit in every group
+xsu15n bu15n su_b ran vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.632p ad=1.632p ps=15.04u pd=15.04u  $ 8 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu15n1 topn bu15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15n2 topn bu15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15n3 topn bu15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -279,11 +246,10 @@ xcu15n5 topn bu15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15n6 topn bu15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15n7 topn bu15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu15n8 topn bu15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu15n bu15n vss 1.1f  $ bottom route
-xku15 bu15p cu15_b bu15n vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 8 x 0.15 um: settles in 2 ns
+xku15 bu15p cu15_b bu15n vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.804p ad=0.804p ps=10.72u pd=10.72u  $ 8 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_U group 16
-xsu16p bu16p su_b rap vdda sg13_lv_pmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u  $ 16 x 0.6 um: same charge per unit in every group
+xsu16p bu16p su_b rap vdda sg13_lv_pmos w=9.6u l=0.13u ng=16 as=3.264p ad=3.264p ps=30.08u pd=30.08u  $ 16 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu16p1 topp bu16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16p2 topp bu16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16p3 topp bu16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -300,8 +266,7 @@ xcu16p13 topp bu16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16p14 topp bu16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16p15 topp bu16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16p16 topp bu16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu16p bu16p vss 1.9f  $ bottom route
-xsu16n bu16n su_b ran vdda sg13_lv_pmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u  $ 16 x 0.6 um: same charge per unit in every group
+xsu16n bu16n su_b ran vdda sg13_lv_pmos w=9.6u l=0.13u ng=16 as=3.264p ad=3.264p ps=30.08u pd=30.08u  $ 16 x 0.6 um, one finger a unit: same charge per unit in every group
 xcu16n1 topn bu16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16n2 topn bu16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16n3 topn bu16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -318,127 +283,106 @@ xcu16n13 topn bu16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16n14 topn bu16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16n15 topn bu16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcu16n16 topn bu16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bu16n bu16n vss 1.9f  $ bottom route
-xku16 bu16p cu16_b bu16n vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ 16 x 0.15 um: settles in 2 ns
+xku16 bu16p cu16_b bu16n vdda sg13_lv_pmos w=2.4u l=0.13u ng=16 as=1.608p ad=1.608p ps=21.44u pd=21.44u  $ 16 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 1
-xsl1p bl1p sl_b rap vdda sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  $ 1 x 0.6 um: same charge per unit in every group
+xsl1p bl1p sl_b rap vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 1 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl1p1 topp bl1p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl1p bl1p vss 0.4f  $ bottom route
-xsl1n bl1n sl_b ran vdda sg13_lv_pmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  $ 1 x 0.6 um: same charge per unit in every group
+xsl1n bl1n sl_b ran vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 1 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl1n1 topn bl1n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl1n bl1n vss 0.4f  $ bottom route
-xkl1 bl1p cl1_b bl1n vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ 1 x 0.15 um: settles in 2 ns
+xkl1 bl1p cl1_b bl1n vdda sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.1005p ad=0.1005p ps=1.34u pd=1.34u  $ 1 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 2
-xsl2p bl2p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl2p bl2p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl2p1 topp bl2p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl2p2 topp bl2p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl2p bl2p vss 0.5f  $ bottom route
-xsl2n bl2n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl2n bl2n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl2n1 topn bl2n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl2n2 topn bl2n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl2n bl2n vss 0.5f  $ bottom route
-xkl2 bl2p cl2_b bl2n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xkl2 bl2p cl2_b bl2n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 3
-xsl3p bl3p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl3p bl3p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl3p1 topp bl3p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl3p2 topp bl3p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl3p bl3p vss 0.5f  $ bottom route
-xsl3n bl3n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl3n bl3n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl3n1 topn bl3n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl3n2 topn bl3n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl3n bl3n vss 0.5f  $ bottom route
-xkl3 bl3p cl3_b bl3n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xkl3 bl3p cl3_b bl3n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 4
-xsl4p bl4p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl4p bl4p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl4p1 topp bl4p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl4p2 topp bl4p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl4p bl4p vss 0.5f  $ bottom route
-xsl4n bl4n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl4n bl4n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl4n1 topn bl4n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl4n2 topn bl4n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl4n bl4n vss 0.5f  $ bottom route
-xkl4 bl4p cl4_b bl4n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xkl4 bl4p cl4_b bl4n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 5
-xsl5p bl5p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl5p bl5p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl5p1 topp bl5p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl5p2 topp bl5p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl5p bl5p vss 0.5f  $ bottom route
-xsl5n bl5n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl5n bl5n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl5n1 topn bl5n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl5n2 topn bl5n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl5n bl5n vss 0.5f  $ bottom route
-xkl5 bl5p cl5_b bl5n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xkl5 bl5p cl5_b bl5n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 6
-xsl6p bl6p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl6p bl6p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl6p1 topp bl6p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl6p2 topp bl6p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl6p bl6p vss 0.5f  $ bottom route
-xsl6n bl6n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl6n bl6n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl6n1 topn bl6n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl6n2 topn bl6n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl6n bl6n vss 0.5f  $ bottom route
-xkl6 bl6p cl6_b bl6n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xkl6 bl6p cl6_b bl6n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 7
-xsl7p bl7p sl_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsl7p bl7p sl_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl7p1 topp bl7p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl7p2 topp bl7p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl7p3 topp bl7p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl7p4 topp bl7p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl7p bl7p vss 0.7f  $ bottom route
-xsl7n bl7n sl_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsl7n bl7n sl_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl7n1 topn bl7n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl7n2 topn bl7n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl7n3 topn bl7n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl7n4 topn bl7n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl7n bl7n vss 0.7f  $ bottom route
-xkl7 bl7p cl7_b bl7n vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 4 x 0.15 um: settles in 2 ns
+xkl7 bl7p cl7_b bl7n vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.402p ad=0.402p ps=5.36u pd=5.36u  $ 4 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 8
-xsl8p bl8p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl8p bl8p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl8p1 topp bl8p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl8p2 topp bl8p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl8p bl8p vss 0.5f  $ bottom route
-xsl8n bl8n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl8n bl8n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl8n1 topn bl8n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl8n2 topn bl8n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl8n bl8n vss 0.5f  $ bottom route
-xkl8 bl8p cl8_b bl8n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xkl8 bl8p cl8_b bl8n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 9
-xsl9p bl9p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl9p bl9p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl9p1 topp bl9p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl9p2 topp bl9p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl9p bl9p vss 0.5f  $ bottom route
-xsl9n bl9n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl9n bl9n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl9n1 topn bl9n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl9n2 topn bl9n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl9n bl9n vss 0.5f  $ bottom route
-xkl9 bl9p cl9_b bl9n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xkl9 bl9p cl9_b bl9n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 10
-xsl10p bl10p sl_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsl10p bl10p sl_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl10p1 topp bl10p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl10p2 topp bl10p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl10p3 topp bl10p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl10p4 topp bl10p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl10p bl10p vss 0.7f  $ bottom route
-xsl10n bl10n sl_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsl10n bl10n sl_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl10n1 topn bl10n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl10n2 topn bl10n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl10n3 topn bl10n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl10n4 topn bl10n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl10n bl10n vss 0.7f  $ bottom route
-xkl10 bl10p cl10_b bl10n vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 4 x 0.15 um: settles in 2 ns
+xkl10 bl10p cl10_b bl10n vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.402p ad=0.402p ps=5.36u pd=5.36u  $ 4 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 11
-xsl11p bl11p sl_b rap vdda sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ 8 x 0.6 um: same charge per unit in every group
+xsl11p bl11p sl_b rap vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.632p ad=1.632p ps=15.04u pd=15.04u  $ 8 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl11p1 topp bl11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11p2 topp bl11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11p3 topp bl11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -447,8 +391,7 @@ xcl11p5 topp bl11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11p6 topp bl11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11p7 topp bl11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11p8 topp bl11p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl11p bl11p vss 1.1f  $ bottom route
-xsl11n bl11n sl_b ran vdda sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ 8 x 0.6 um: same charge per unit in every group
+xsl11n bl11n sl_b ran vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.632p ad=1.632p ps=15.04u pd=15.04u  $ 8 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl11n1 topn bl11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11n2 topn bl11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11n3 topn bl11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -457,48 +400,41 @@ xcl11n5 topn bl11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11n6 topn bl11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11n7 topn bl11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl11n8 topn bl11n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl11n bl11n vss 1.1f  $ bottom route
-xkl11 bl11p cl11_b bl11n vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 8 x 0.15 um: settles in 2 ns
+xkl11 bl11p cl11_b bl11n vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.804p ad=0.804p ps=10.72u pd=10.72u  $ 8 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 12
-xsl12p bl12p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl12p bl12p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl12p1 topp bl12p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl12p2 topp bl12p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl12p bl12p vss 0.5f  $ bottom route
-xsl12n bl12n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl12n bl12n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl12n1 topn bl12n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl12n2 topn bl12n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl12n bl12n vss 0.5f  $ bottom route
-xkl12 bl12p cl12_b bl12n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xkl12 bl12p cl12_b bl12n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 13
-xsl13p bl13p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl13p bl13p sl_b rap vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl13p1 topp bl13p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl13p2 topp bl13p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl13p bl13p vss 0.5f  $ bottom route
-xsl13n bl13n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 2 x 0.6 um: same charge per unit in every group
+xsl13n bl13n sl_b ran vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.408p ps=3.76u pd=3.76u  $ 2 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl13n1 topn bl13n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl13n2 topn bl13n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl13n bl13n vss 0.5f  $ bottom route
-xkl13 bl13p cl13_b bl13n vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 2 x 0.15 um: settles in 2 ns
+xkl13 bl13p cl13_b bl13n vdda sg13_lv_pmos w=0.3u l=0.13u ng=2 as=0.201p ad=0.201p ps=2.68u pd=2.68u  $ 2 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 14
-xsl14p bl14p sl_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsl14p bl14p sl_b rap vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl14p1 topp bl14p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl14p2 topp bl14p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl14p3 topp bl14p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl14p4 topp bl14p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl14p bl14p vss 0.7f  $ bottom route
-xsl14n bl14n sl_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 4 x 0.6 um: same charge per unit in every group
+xsl14n bl14n sl_b ran vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.816p ad=0.816p ps=7.52u pd=7.52u  $ 4 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl14n1 topn bl14n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl14n2 topn bl14n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl14n3 topn bl14n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl14n4 topn bl14n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl14n bl14n vss 0.7f  $ bottom route
-xkl14 bl14p cl14_b bl14n vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ 4 x 0.15 um: settles in 2 ns
+xkl14 bl14p cl14_b bl14n vdda sg13_lv_pmos w=0.6u l=0.13u ng=4 as=0.402p ad=0.402p ps=5.36u pd=5.36u  $ 4 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 15
-xsl15p bl15p sl_b rap vdda sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ 8 x 0.6 um: same charge per unit in every group
+xsl15p bl15p sl_b rap vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.632p ad=1.632p ps=15.04u pd=15.04u  $ 8 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl15p1 topp bl15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15p2 topp bl15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15p3 topp bl15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -507,8 +443,7 @@ xcl15p5 topp bl15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15p6 topp bl15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15p7 topp bl15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15p8 topp bl15p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl15p bl15p vss 1.1f  $ bottom route
-xsl15n bl15n sl_b ran vdda sg13_lv_pmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ 8 x 0.6 um: same charge per unit in every group
+xsl15n bl15n sl_b ran vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.632p ad=1.632p ps=15.04u pd=15.04u  $ 8 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl15n1 topn bl15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15n2 topn bl15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15n3 topn bl15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -517,11 +452,10 @@ xcl15n5 topn bl15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15n6 topn bl15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15n7 topn bl15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl15n8 topn bl15n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl15n bl15n vss 1.1f  $ bottom route
-xkl15 bl15p cl15_b bl15n vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  $ 8 x 0.15 um: settles in 2 ns
+xkl15 bl15p cl15_b bl15n vdda sg13_lv_pmos w=1.2u l=0.13u ng=8 as=0.804p ad=0.804p ps=10.72u pd=10.72u  $ 8 x 0.15 um, one a unit: settles in 2 ns
 
 * CDAC_L group 16
-xsl16p bl16p sl_b rap vdda sg13_lv_pmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u  $ 16 x 0.6 um: same charge per unit in every group
+xsl16p bl16p sl_b rap vdda sg13_lv_pmos w=9.6u l=0.13u ng=16 as=3.264p ad=3.264p ps=30.08u pd=30.08u  $ 16 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl16p1 topp bl16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16p2 topp bl16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16p3 topp bl16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -538,8 +472,7 @@ xcl16p13 topp bl16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16p14 topp bl16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16p15 topp bl16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16p16 topp bl16p cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl16p bl16p vss 1.9f  $ bottom route
-xsl16n bl16n sl_b ran vdda sg13_lv_pmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u  $ 16 x 0.6 um: same charge per unit in every group
+xsl16n bl16n sl_b ran vdda sg13_lv_pmos w=9.6u l=0.13u ng=16 as=3.264p ad=3.264p ps=30.08u pd=30.08u  $ 16 x 0.6 um, one finger a unit: same charge per unit in every group
 xcl16n1 topn bl16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16n2 topn bl16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16n3 topn bl16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
@@ -556,7 +489,6 @@ xcl16n13 topn bl16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16n14 topn bl16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16n15 topn bl16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
 xcl16n16 topn bl16n cap_cmim w=2.31u l=2.31u  $ 8 fF unit
-cw_bl16n bl16n vss 1.9f  $ bottom route
-xkl16 bl16p cl16_b bl16n vdda sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u  $ 16 x 0.15 um: settles in 2 ns
+xkl16 bl16p cl16_b bl16n vdda sg13_lv_pmos w=2.4u l=0.13u ng=16 as=1.608p ad=1.608p ps=21.44u pd=21.44u  $ 16 x 0.15 um, one a unit: settles in 2 ns
 
 .ends fine_array

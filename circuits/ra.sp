@@ -3,35 +3,35 @@
 .subckt ra inp inn outp outn nbias pbias t0 t1 t2 t3 t4 short vdda vss
 
 * input pair
-xm1 outn inp sp vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u  ; gm/Id 21 at 117 uA, L=0.13 for the lowest source voltage
-xm2 outp inn sn vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u  ; gm/Id 21 at 117 uA, L=0.13 for the lowest source voltage
-xrdeg sp sn vss rppd w=1u l=2.95u b=0  ; 2 Rs = 830 ohm, gm Rs near 1
+xm1 outn inp sp vss sg13_lv_nmos w=12u l=0.13u ng=16 as=2.295p ad=2.04p ps=19.62u pd=17.44u  ; gm/Id 12 at 120 uA: the high Vgs keeps the sources low enough for 1.08 V at 85 C
+xm2 outp inn sn vss sg13_lv_nmos w=12u l=0.13u ng=16 as=2.295p ad=2.04p ps=19.62u pd=17.44u  ; as xm1, 0.75 um fingers for the highest Vth at L=0.13
+xrdeg sp sn vss rppd w=1u l=0.8u b=0  ; 2 Rs about 270 ohm, gm Rs near 0.4
 cw_sp sp 0 3f
 cw_sn sn 0 3f
 
 * split tail
-xmt1 sp nbias vss vss sg13_lv_nmos w=76u l=2u ng=19 as=15p ad=15p ps=87.5u pd=87.5u  ; 9.5x the bias diode, 99 uA, long L for mirror accuracy
-xmt2 sn nbias vss vss sg13_lv_nmos w=76u l=2u ng=19 as=15p ad=15p ps=87.5u pd=87.5u  ; 9.5x the bias diode, 99 uA, long L for mirror accuracy
+xmt1 sp nbias vss vss sg13_lv_nmos w=51u l=2u ng=14 as=9.909p ad=8.67p ps=63.73u pd=55.76u  ; 6.4x the bias diode, 66 uA
+xmt2 sn nbias vss vss sg13_lv_nmos w=51u l=2u ng=14 as=9.909p ad=8.67p ps=63.73u pd=55.76u  ; 6.4x the bias diode, 66 uA
 
 * loads
-xrlp vdda outp vss rppd w=1u l=19.4u b=0  ; 5 kohm, with ro of the pair gives gain 3.75
-xrln vdda outn vss rppd w=1u l=19.4u b=0  ; 5 kohm, with ro of the pair gives gain 3.75
-xmp1 outn pbias vdda vdda sg13_lv_pmos w=82u l=0.5u ng=41 as=15.9p ad=15.9p ps=99.9u pd=99.9u  ; 10.25x the pbias diode, 58 uA, wide for a low Vdsat
-xmp2 outp pbias vdda vdda sg13_lv_pmos w=82u l=0.5u ng=41 as=15.9p ad=15.9p ps=99.9u pd=99.9u  ; 10.25x the pbias diode, 58 uA, wide for a low Vdsat
+xrlp vdda outp vss rppd w=1u l=16.5u b=0  ; 4.3 kohm, sets the ss_cold time constant near 3.1 ns
+xrln vdda outn vss rppd w=1u l=16.5u b=0  ; 4.3 kohm
+xmp1 outn pbias vdda vdda sg13_lv_pmos w=84u l=0.5u ng=42 as=14.96p ad=14.28p ps=103u pd=98.28u  ; 10.5x the pbias diode, weak inversion for a low Vdsat
+xmp2 outp pbias vdda vdda sg13_lv_pmos w=84u l=0.5u ng=42 as=14.96p ad=14.28p ps=103u pd=98.28u  ; as xmp1
 cw_outp outp 0 6f
 cw_outn outn 0 6f
 
 * trim sinks
 * The trim units are part of the tail and sink from the pair sources, so one
-* code step moves the input-referred offset by 2 Iu Rs (about 1 mV). A set bit
+* code step moves the input-referred offset by 2 Iu Rs (about 1.05 mV). A set bit
 * steers its units to sp, which pulls outn down and raises outp - outn. The
 * fixed unit always sinks from sn, so code 16 is balanced.
-xmu0 d0 nbias vss vss sg13_lv_nmos w=2u l=5.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1.1 uA, L=5.4 tracks the diode over corners
-xmu1 d1 nbias vss vss sg13_lv_nmos w=4u l=5.4u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u  ; 2 units
-xmu2 d2 nbias vss vss sg13_lv_nmos w=8u l=5.4u ng=4 as=2.12p ad=1.52p ps=14.1u pd=9.52u  ; 4 units
-xmu3 d3 nbias vss vss sg13_lv_nmos w=16u l=5.4u ng=8 as=3.64p ad=3.04p ps=23.6u pd=19u  ; 8 units
-xmu4 d4 nbias vss vss sg13_lv_nmos w=32u l=5.4u ng=16 as=6.68p ad=6.08p ps=42.7u pd=38.1u  ; 16 units
-xmuf df nbias vss vss sg13_lv_nmos w=2u l=5.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches unit 0 on the sn side
+xmu0 d0 nbias vss vss sg13_lv_nmos w=3.1u l=2u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u  ; about 2.8 uA, diode L so it tracks the diode over corners
+xmu1 d1 nbias vss vss sg13_lv_nmos w=6.2u l=2u ng=2 as=2.108p ad=1.054p ps=13.76u pd=6.88u  ; 2 units
+xmu2 d2 nbias vss vss sg13_lv_nmos w=12.4u l=2u ng=4 as=3.162p ad=2.108p ps=20.64u pd=13.76u  ; 4 units
+xmu3 d3 nbias vss vss sg13_lv_nmos w=24.8u l=2u ng=8 as=5.27p ad=4.216p ps=34.4u pd=27.52u  ; 8 units
+xmu4 d4 nbias vss vss sg13_lv_nmos w=49.6u l=2u ng=16 as=9.486p ad=8.432p ps=61.92u pd=55.04u  ; 16 units
+xmuf df nbias vss vss sg13_lv_nmos w=3.1u l=2u ng=1 as=1.054p ad=1.054p ps=6.88u pd=6.88u  ; matches unit 0 on the sn side
 xmsf sn vdda df vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; always on, matches the steering switch drop
 
 * trim steering
@@ -41,10 +41,10 @@ xmsa1 sp tp1 d1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 xmsb1 sn tb1 d1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, any small switch
 xmsa2 sp tp2 d2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, any small switch
 xmsb2 sn tb2 d2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, any small switch
-xmsa3 sp tp3 d3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, any small switch
-xmsb3 sn tb3 d3 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, any small switch
-xmsa4 sp tp4 d4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, any small switch
-xmsb4 sn tb4 d4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, any small switch
+xmsa3 sp tp3 d3 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u  ; 22 uA, drop under 20 mV
+xmsb3 sn tb3 d3 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u  ; 22 uA, drop under 20 mV
+xmsa4 sp tp4 d4 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u  ; 45 uA, drop under 20 mV
+xmsb4 sn tb4 d4 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u  ; 45 uA, drop under 20 mV
 
 * trim drivers
 xmtrp0 tb0 t0 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; static, minimum inverter

@@ -22,7 +22,7 @@ module interp_search #(
   output logic        finished
 );
 
-  localparam logic [10:0] IDLE = 11'd768;   // 48 LSB: no input step
+  localparam logic [10:0] IDLE = 11'd256;   // 16 LSB: no input step
 
   // per chain: threshold, bracket about t, the first (wide) search, the offset it found
   logic [5:0]        t [2];

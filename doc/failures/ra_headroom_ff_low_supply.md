@@ -10,3 +10,7 @@ This is not fixed. A hot, fast pair sits with its sources near 0.5 V, and the 0.
 output swing at 2L plus the load drop leaves no room at 1.08 V. A fix needs a lower
 input common mode or a lower gain, which both belong to the architecture. The
 required margin at ss_cold is met with 82 mV.
+
+The pair was later narrowed and the loads and pmos share changed, which gives 64.9 mV at
+1.08 V and 85 C with ff devices, 94.5 mV with tt and 127.1 mV with ss (ra bench,
+schematic). The input common mode and the gain were left as they are.
