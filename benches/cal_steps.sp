@@ -4,7 +4,7 @@
 .include benches/cal_common.inc
 vsteps steps 0 {vddd}
 
-.options klu
+* Sparse: under KLU this bench stopped on a too small timestep in the step-3 phase at tt
 .tran 1n 4.35u uic
 
 .control

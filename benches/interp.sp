@@ -1,8 +1,9 @@
 * interp: bias, RA, fine array and fine comparator under the controller with its coarse code
 * forced, so the fine stage converts across its whole 2L span. The coarse side is its top-plate
 * capacitance: 60 unit halves carry the residue step, and the TEM and AUX halves sit on their
-* reference switches, which the controller drives as in the core. Every threshold is bisected
-* over whole conversions by benches/logic/interp_search.sv.
+* reference switches, which the controller drives as in the core. benches/logic/interp_search.sv
+* bisects one threshold of every step over whole conversions and then sweeps the odd positions;
+* every conversion's decisions and its top-plate difference at each step are recorded.
 .include benches/supplies.inc
 
 * controller and search through d_cosim, 0.3 ns clock-to-output, 100 ps edges
@@ -41,6 +42,9 @@ xfine rap ran ftopp ftopn vcm su sl
 xcmpf ftopp ftopn clkf cmpf ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 vdda 0 comp_fine
 cw_rap rap 0 15f
 cw_ran ran 0 15f
+* the drawn array's extra top-plate capacitance over its schematic, as in the core
+cw_ftopp ftopp 0 39f
+cw_ftopn ftopn 0 39f
 cw_topp topp 0 12f
 cw_topn topn 0 12f
 
@@ -112,28 +116,32 @@ ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
 .options klu
-.tran 1n 21.35u uic
-.save v(cal_valid) v(done) v(finished) v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
+.tran 1n 7.1u uic
+.save v(cal_valid) v(done) v(finished) v(tsw) v(clkf) v(xpos) v(ftopp) v(ftopn)
++ v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 + v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(dx6) v(dx5) v(dx4) v(dx3) v(dx2) v(dx1) v(dx0)
 
 .control
 run
 * before any redirected echo, which silences rusage
 rusage totaltime
-shell rm -f probes.txt
+shell rm -f conversions.txt
 
-* the search ends when every bracket has closed
-meas tran searched find v(finished) at=21.34u
+* the search and the sweep end well inside the run
+meas tran searched find v(finished) at=7.09u
 echo "search_finished = $&searched"
 
-* every reported conversion: threshold, probe offset, fine code
+* every conversion after calibration, in order: its sample, its six steps and its report
+* give: threshold, probe offset, fine code, input position, top-plate difference at each step
 meas tran t_cal when v(cal_valid)=0.5 rise=1
-* done rises every 100 ns once conversions run; the last one read is well inside the run
 let n = 1
-let reports = 0
+let records = 0
 let t_done = t_cal
-while t_done + 120n lt 21.35u
+while t_done + 120n lt 7.1u
   meas tran t_done when v(done)=0.5 rise=$&n from=$&t_cal
+  meas tran t_sample when v(tsw)=0.5 fall=$&n from=$&t_cal
+  let t_hold = t_sample + 30n
+  meas tran x_now find v(xpos) at=$&t_hold
   let t_read = t_done + 10n
   let t_code = 0
   let k = 0
@@ -159,12 +167,21 @@ while t_done + 120n lt 21.35u
   if dx_code ge 64
     let dx_code = dx_code - 128
   end
-  if t_code gt 0
-    echo "$&t_code $&dx_code $&f_code" >> probes.txt
-    let reports = reports + 1
+  set line = "$&t_code $&dx_code $&f_code $&x_now"
+  let k = 1
+  while k <= 6
+    let rise = 6 * (n - 1) + k
+    meas tran t_step when v(clkf)=0.5 rise=$&rise from=$&t_cal
+    meas tran top_p find v(ftopp) at=$&t_step
+    meas tran top_n find v(ftopn) at=$&t_step
+    let v_top = top_p - top_n
+    set line = "$line $&v_top"
+    let k = k + 1
   end
+  echo "$line" >> conversions.txt
+  let records = records + 1
   let n = n + 1
 end
-echo "probe_reports = $&reports"
+echo "conversion_records = $&records"
 .endc
 .end

@@ -1,9 +1,9 @@
-# Largest interpolated-threshold error of the interp bench, common offset removed, from the
-# comparator's decisions: every threshold bracketed to 1/8 LSB by whole conversions.
+# Largest interpolated-threshold error of the interp bench, common offset removed, as the
+# comparator's decisions see the thresholds (see measure::interp_decisions).
 source [file join [file dirname [info script]] measure.tcl]
 
-set records [measure::read_records [file join $env(SIGNOFF_DIR) probes.txt] 3]
-set errors [measure::interp_brackets $records 0.125]
+set records [measure::read_records [file join $env(SIGNOFF_DIR) conversions.txt] 10]
+set errors [measure::interp_decisions $records 0.125]
 set mean 0.0
 dict for {threshold error} $errors { set mean [expr {$mean + $error}] }
 set mean [expr {$mean / [dict size $errors]}]
@@ -22,4 +22,6 @@ lassign [measure::worst_abs $centred] worst
 puts "threshold_error_max_lsb = [format %.3f $worst]"
 puts "threshold_worst_at = $worst_threshold"
 puts "threshold_offset_lsb = [format %.3f $mean]"
-puts "probes = [llength $records]"
+foreach threshold {32 16 48} {
+  puts "threshold${threshold}_error_lsb = [format %.3f [expr {[dict get $errors $threshold] - $mean}]]"
+}

@@ -143,6 +143,25 @@ proc measure::worst_abs {values} {
   return [list $worst $signed]
 }
 
+# Least-squares straight line through {x y} pairs: {slope intercept}.
+proc measure::line_fit {points} {
+  set count [llength $points]
+  set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+  foreach point $points {
+    lassign $point x y
+    set sx [expr {$sx + $x}]
+    set sy [expr {$sy + $y}]
+    set sxx [expr {$sxx + $x * $x}]
+    set sxy [expr {$sxy + $x * $y}]
+  }
+  set denominator [expr {$count * $sxx - $sx * $sx}]
+  if {$count < 2 || abs($denominator) < 1e-18} {
+    error "line fit needs two distinct points"
+  }
+  set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+  return [list $slope [expr {($sy - $slope * $sx) / $count}]]
+}
+
 # Reads a record of numeric lines with exactly 'fields' numbers each.
 proc measure::read_records {path fields} {
   if {![file readable $path]} {
@@ -213,54 +232,129 @@ proc measure::inside_window {trip low high step} {
   return $trip
 }
 
-# Fine thresholds from the interp bench's bisection records. Each record is {t dx f}: a
-# conversion probing threshold t at t + dx/16 LSB returned fine code f. The fine code's bits
-# are the six decisions, step 1 first, so t is decided at the step of its lowest set bit and
-# the bits above it must be t's own; a record that left that path fails. Each threshold's
-# bracket runs from its highest probe below to its lowest probe above and must be closed and
-# no wider than 'width' LSB. Returns a dict of threshold -> error in LSB (bracket middle - t).
-proc measure::interp_brackets {records width} {
-  set below [dict create]
-  set above [dict create]
+# Fine thresholds of the interp bench as the comparator's decisions see them. Each record is
+# {t dx f x v1 ... v6}: a conversion at input position x (LSB) gave fine code f, whose bits are
+# its six decisions, step 1 first, with top-plate difference v1 ... v6 at the six steps; t is
+# the threshold it bisected (0 for a sweep conversion) and dx its offset in 1/16 LSB. Step k
+# decides threshold T_k on the path that the decisions before it took. A decision that
+# differs from the ideal one for x by 0.5 LSB or more has left the path, and fails.
+# The bisected thresholds (one per step) give each step's comparator trip: the top-plate
+# difference midway between the closest probes decided low and high, no more than 'width' LSB
+# apart. Every other threshold is where a straight line through its own (x, v) samples reaches
+# its step's trip; a node with one sample takes its step's mean slope. Returns a dict of
+# threshold -> error in LSB.
+proc measure::interp_decisions {records width} {
+  set nodes [dict create]
+  set probes [dict create]
+  set targets [dict create]
   foreach record $records {
-    if {[llength $record] != 3} {
-      error "probe record '$record' is not {t dx f}"
+    if {[llength $record] != 10} {
+      error "conversion record '$record' is not {t dx f x v1 ... v6}"
     }
     foreach value $record {
-      if {![string is integer -strict $value]} {
-        error "probe record '$record' is not integer"
+      if {![string is double -strict $value]} {
+        error "conversion record '$record' is not numeric"
       }
     }
-    lassign $record t dx f
-    if {$t < 1 || $t > 63 || $f < 0 || $f > 63} {
-      error "probe record '$record' is out of range"
+    lassign $record t dx f x
+    if {$t != round($t) || $f != round($f) || $t < 0 || $t > 63 || $f < 0 || $f > 63} {
+      error "conversion record '$record' is out of range"
     }
-    set low 0
-    while {!(($t >> $low) & 1)} { incr low }
-    if {($f >> ($low + 1)) != ($t >> ($low + 1))} {
-      error "probe of threshold $t at dx $dx gave fine code $f, whose decisions left the path of $t"
-    }
-    set x [expr {$t + $dx / 16.0}]
-    if {$f >= $t} {
-      if {![dict exists $above $t] || $x < [dict get $above $t]} { dict set above $t $x }
-    } else {
-      if {![dict exists $below $t] || $x > [dict get $below $t]} { dict set below $t $x }
+    set t [expr {int(round($t))}]
+    set f [expr {int(round($f))}]
+    set threshold 32
+    for {set k 1} {$k <= 6} {incr k} {
+      set decision [expr {($f >> (6 - $k)) & 1}]
+      set ideal [expr {$x >= $threshold}]
+      if {$decision != $ideal && abs($x - $threshold) >= 0.5} {
+        error "the conversion at $x LSB decided [expr {$decision ? {high} : {low}}] on threshold $threshold at step $k: its decisions left the path"
+      }
+      dict lappend nodes $threshold [list $x [lindex $record [expr {3 + $k}]] $decision]
+      if {$t == $threshold} {
+        dict lappend probes $k [list $x [lindex $record [expr {3 + $k}]] $decision]
+        dict set targets $k $t
+      }
+      set half [expr {16 >> ($k - 1)}]
+      if {$k < 6} {
+        set threshold [expr {$decision ? $threshold + $half : $threshold - $half}]
+      }
     }
   }
+
+  # each step's trip from its bisected threshold
+  set trips [dict create]
+  set measured [dict create]
+  for {set k 1} {$k <= 6} {incr k} {
+    if {![dict exists $probes $k]} {
+      error "no bisected threshold decides at step $k"
+    }
+    set below {}
+    set above {}
+    foreach probe [dict get $probes $k] {
+      lassign $probe x v decision
+      if {$decision} {
+        if {$above eq "" || $x < [lindex $above 0]} { set above $probe }
+      } elseif {$below eq "" || $x > [lindex $below 0]} {
+        set below $probe
+      }
+    }
+    if {$below eq "" || $above eq ""} {
+      error "the bisected threshold of step $k has no closed bracket"
+    }
+    if {[lindex $above 0] <= [lindex $below 0] || [lindex $above 0] - [lindex $below 0] > $width + 1e-9} {
+      error "the bisected threshold of step $k has the bracket [lindex $below 0] .. [lindex $above 0]"
+    }
+    dict set trips $k [expr {([lindex $below 1] + [lindex $above 1]) / 2.0}]
+    dict set measured $k [expr {([lindex $below 0] + [lindex $above 0]) / 2.0}]
+  }
+
+  # lines through each node's samples, and each step's mean slope
+  set lines [dict create]
+  set slope_sum [dict create]
+  dict for {threshold samples} $nodes {
+    set points {}
+    foreach sample $samples { lappend points [lrange $sample 0 1] }
+    set distinct [lsort -unique -real [lmap point $points {lindex $point 0}]]
+    if {[llength $distinct] >= 2} {
+      set line [measure::line_fit $points]
+      if {[lindex $line 0] <= 0.0} {
+        error "threshold $threshold has a top-plate difference that does not rise with the input"
+      }
+      dict set lines $threshold $line
+      set k [measure::fine_step $threshold]
+      dict lappend slope_sum $k [lindex $line 0]
+    }
+  }
+
   set errors [dict create]
-  for {set t 1} {$t <= 63} {incr t} {
-    if {![dict exists $below $t] || ![dict exists $above $t]} {
-      error "threshold $t has no closed bracket (it lies outside its search window or was not probed)"
+  for {set threshold 1} {$threshold <= 63} {incr threshold} {
+    set k [measure::fine_step $threshold]
+    set trip [dict get $trips $k]
+    if {[dict get $targets $k] == $threshold} {
+      dict set errors $threshold [expr {[dict get $measured $k] - $threshold}]
+      continue
     }
-    set low [dict get $below $t]
-    set high [dict get $above $t]
-    if {$high <= $low} {
-      error "threshold $t is decided high at $high LSB but low at $low LSB"
+    if {[dict exists $lines $threshold]} {
+      lassign [dict get $lines $threshold] slope intercept
+    } elseif {[dict exists $nodes $threshold] && [dict exists $slope_sum $k]} {
+      set slopes [dict get $slope_sum $k]
+      set slope [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
+      lassign [lindex [dict get $nodes $threshold] 0] x v
+      set intercept [expr {$v - $slope * $x}]
+    } else {
+      error "threshold $threshold has no samples to place it"
     }
-    if {$high - $low > $width + 1e-9} {
-      error "threshold $t bracket $low .. $high is wider than $width LSB"
-    }
-    dict set errors $t [expr {($low + $high) / 2.0 - $t}]
+    dict set errors $threshold [expr {($trip - $intercept) / $slope - $threshold}]
   }
   return $errors
+}
+
+# The fine step that decides a threshold: the place of its lowest set bit.
+proc measure::fine_step {threshold} {
+  set step 6
+  while {!($threshold & 1)} {
+    set threshold [expr {$threshold >> 1}]
+    incr step -1
+  }
+  return $step
 }

@@ -1,11 +1,10 @@
-// Bench sequencer of the interp bench. It finds every fine threshold t (1 to 63) by bisection
-// over whole conversions: each conversion's input sits at a probe position, and the fine code
-// it returns says whether the probe lies above t. A code arrives after the next conversion
-// has sampled, so two chains take turns, one for thresholds 1 to 32 and one for 33 to 63, and
-// each result steers its chain's probe two conversions later. Each chain first finds one
-// threshold (17 or 49) from a bracket of +-2 LSB, which takes in the offset common to all
-// thresholds, and then brackets each of its thresholds by +-0.5 LSB about that offset.
-// Positions are in 1/16 LSB; a bracket closes at 1/8 LSB.
+// Bench sequencer of the interp bench. It first finds one threshold of every fine step by
+// bisection over whole conversions (32, 16, 8, 4, 2 and 33 decide at steps 1 to 6): each
+// conversion's input sits at a probe position and the fine code it returns says whether the
+// probe lies above the threshold. A code arrives after the next conversion has sampled, so
+// two chains take turns and each result steers its chain's probe two conversions later.
+// Each bisection starts from +-1 LSB and closes at 1/8 LSB. Then it sweeps the odd positions
+// 1, 3, ... 63 and 31.5 once each. Positions are in 1/16 LSB.
 module interp_search #(
   parameter logic [9:0] CODE_BASE = 10'd464   // output code of fine code 0 under the forced coarse code
 ) (
@@ -17,18 +16,31 @@ module interp_search #(
   input  logic [9:0]  code,
   output logic [10:0] stim,           // input position while the conversion holds its sample
   output logic [5:0]  fine,           // fine code of the conversion whose code is out
-  output logic [5:0]  rec_t,          // its threshold (0: none)
-  output logic [6:0]  rec_dx,         // its probe offset from t, signed 1/16 LSB
+  output logic [5:0]  rec_t,          // its bisected threshold (0: a sweep conversion)
+  output logic [6:0]  rec_dx,         // its offset from rec_t, signed 1/16 LSB
   output logic        finished
 );
 
   localparam logic [10:0] IDLE = 11'd256;   // 16 LSB: no input step
+  localparam int SWEEP = 33;
 
-  // per chain: threshold, bracket about t, the first (wide) search, the offset it found
-  logic [5:0]        t [2];
-  logic signed [6:0] lo [2], hi [2], centre [2];
-  logic              wide [2];
+  // the thresholds each chain bisects, in turn
+  function automatic logic [5:0] target(input logic chain, input logic [1:0] index);
+    case ({chain, index})
+      3'b000:  return 6'd32;
+      3'b001:  return 6'd8;
+      3'b010:  return 6'd2;
+      3'b100:  return 6'd16;
+      3'b101:  return 6'd4;
+      default: return 6'd33;
+    endcase
+  endfunction
+
+  // per chain: which target, its bracket about it
+  logic [1:0]        index [2];
+  logic signed [6:0] lo [2], hi [2];
   logic              chain_done [2];
+  logic [5:0]        swept;
 
   // conversions in flight, the newest in slot 0
   logic [1:0]        fly_valid;
@@ -39,25 +51,28 @@ module interp_search #(
   logic        tsw_q, done_q, next_chain, apply;
   logic [10:0] held;
 
-  wire sampled  = tsw_q && !tsw && cal_valid;
-  wire reported = done && !done_q && fly_valid[1];
+  wire sampled   = tsw_q && !tsw && cal_valid;
+  wire reported  = done && !done_q && fly_valid[1];
+  wire bisecting = !(chain_done[0] && chain_done[1]);
   wire [5:0] code_fine = code < CODE_BASE ? 6'd0 : 6'(code - CODE_BASE);
 
   wire               c       = fly_chain[1];
   wire signed [6:0]  probe_n = 7'((lo[next_chain] + hi[next_chain]) >>> 1);
+  wire [5:0]         t_n     = target(next_chain, index[next_chain]);
   wire               above   = code_fine >= fly_t[1];
   wire signed [6:0]  new_lo  = above ? lo[c] : fly_dx[1];
   wire signed [6:0]  new_hi  = above ? fly_dx[1] : hi[c];
-  wire signed [6:0]  found   = 7'((new_lo + new_hi) >>> 1);
+
+  // sweep position j: 2j + 1 LSB, the last one 31.5 LSB
+  wire [10:0] sweep_x = swept == 6'(SWEEP - 1) ? 11'd504 : {1'b0, swept[4:0], 5'd16};
 
   always_ff @(posedge clk_bit or negedge rst_n) begin
     if (!rst_n) begin
-      t[0] <= 6'd17;  t[1] <= 6'd49;
-      lo[0] <= -7'sd32; lo[1] <= -7'sd32;
-      hi[0] <= 7'sd32;  hi[1] <= 7'sd32;
-      centre[0] <= '0; centre[1] <= '0;
-      wide[0] <= 1'b1; wide[1] <= 1'b1;
+      index[0] <= '0; index[1] <= '0;
+      lo[0] <= -7'sd16; lo[1] <= -7'sd16;
+      hi[0] <= 7'sd16;  hi[1] <= 7'sd16;
       chain_done[0] <= 1'b0; chain_done[1] <= 1'b0;
+      swept <= '0;
       fly_valid <= '0;
       fly_chain[0] <= 1'b0; fly_chain[1] <= 1'b0;
       fly_t[0] <= '0; fly_t[1] <= '0;
@@ -75,7 +90,7 @@ module interp_search #(
       done_q <= done;
       apply  <= !tsw && cal_valid;
 
-      // a conversion samples: it takes its chain's probe
+      // a conversion samples: it takes its chain's probe, or the next sweep position
       if (sampled) begin
         fly_valid    <= {fly_valid[0], 1'b1};
         fly_chain[1] <= fly_chain[0];
@@ -83,14 +98,19 @@ module interp_search #(
         fly_dx[1]    <= fly_dx[0];
         fly_chain[0] <= next_chain;
         next_chain   <= !next_chain;
-        if (chain_done[next_chain]) begin
+        if (bisecting && !chain_done[next_chain]) begin
+          fly_t[0]  <= t_n;
+          fly_dx[0] <= probe_n;
+          held      <= {t_n, 4'd0} + 11'(probe_n);
+        end else begin
           fly_t[0]  <= '0;
           fly_dx[0] <= '0;
-          held      <= IDLE;
-        end else begin
-          fly_t[0]  <= t[next_chain];
-          fly_dx[0] <= probe_n;
-          held      <= {t[next_chain], 4'd0} + 11'(probe_n);
+          if (bisecting || swept == 6'(SWEEP)) begin
+            held <= IDLE;
+          end else begin
+            held  <= sweep_x;
+            swept <= swept + 1'b1;
+          end
         end
       end
 
@@ -103,20 +123,10 @@ module interp_search #(
           lo[c] <= new_lo;
           hi[c] <= new_hi;
           if (new_hi - new_lo <= 7'sd2) begin
-            if (wide[c]) begin
-              // the offset common to the chain: every bracket is centred on it
-              wide[c]   <= 1'b0;
-              centre[c] <= found;
-              t[c]      <= c ? 6'd33 : 6'd1;
-              lo[c]     <= found - 7'sd8;
-              hi[c]     <= found + 7'sd8;
-            end else if (t[c] == (c ? 6'd63 : 6'd32)) begin
-              chain_done[c] <= 1'b1;
-            end else begin
-              t[c]  <= t[c] + 1'b1;
-              lo[c] <= centre[c] - 7'sd8;
-              hi[c] <= centre[c] + 7'sd8;
-            end
+            lo[c] <= -7'sd16;
+            hi[c] <= 7'sd16;
+            if (index[c] == 2'd2) chain_done[c] <= 1'b1;
+            else                  index[c] <= index[c] + 1'b1;
           end
         end
       end
@@ -124,6 +134,6 @@ module interp_search #(
   end
 
   assign stim     = apply ? held : IDLE;
-  assign finished = chain_done[0] && chain_done[1];
+  assign finished = !bisecting && swept == 6'(SWEEP);
 
 endmodule

@@ -98,52 +98,90 @@ check [expr {[near $worst 0.7 1e-12] && [near $signed -0.7 1e-12]}] "worst of th
 fails {measure::worst_abs {}} "no values"
 fails {measure::worst_abs {0.1 none}} "a garbled value"
 
-# interpolated thresholds: a bisection by whole conversions of a fine stage with known
-# thresholds, as the interp bench runs it
-proc fine_code {thresholds x} {
-  set f 0
-  for {set t 1} {$t <= 63} {incr t} {
-    if {$x >= [lindex $thresholds $t]} { set f $t }
-  }
-  return $f
+# interpolated thresholds: a fine stage whose step-k top-plate difference is a line through
+# each threshold's own place, decided against a step-dependent comparator trip; recorded as
+# the interp bench records it (bisection of one threshold a step, then the sweep)
+proc step_of {t} {
+  set k 6
+  while {!($t & 1)} { set t [expr {$t >> 1}]; incr k -1 }
+  return $k
 }
-proc probe_records {errors} {
-  set thresholds [list 0.0]
-  for {set t 1} {$t <= 63} {incr t} { lappend thresholds [expr {$t + [apply $errors $t]}] }
-  set records {}
-  for {set t 1} {$t <= 63} {incr t} {
-    set low -8
-    set high 8
-    while {$high - $low > 2} {
-      set dx [expr {($low + $high) >> 1}]
-      set f [fine_code $thresholds [expr {$t + $dx / 16.0}]]
-      lappend records [list $t $dx $f]
-      if {$f >= $t} { set high $dx } else { set low $dx }
+proc convert {model t dx x} {
+  lassign $model trips array_error
+  set record [list $t $dx 0 $x]
+  set f 0
+  set threshold 32
+  set values {}
+  for {set k 1} {$k <= 6} {incr k} {
+    set slope [expr {0.001 * (1 << ($k - 1))}]
+    set v [expr {$slope * ($x - $threshold - [apply $array_error $threshold])}]
+    lappend values $v
+    set decision [expr {$v > [lindex $trips [expr {$k - 1}]]}]
+    set f [expr {$f | ($decision << (6 - $k))}]
+    if {$k < 6} {
+      set half [expr {16 >> ($k - 1)}]
+      set threshold [expr {$decision ? $threshold + $half : $threshold - $half}]
     }
   }
+  return [concat [list $t $dx $f $x] $values]
+}
+proc interp_run {model} {
+  set records {}
+  foreach t {32 16 8 4 2 33} {
+    set low -16
+    set high 16
+    while {$high - $low > 2} {
+      set dx [expr {($low + $high) >> 1}]
+      set record [convert $model $t $dx [expr {$t + $dx / 16.0}]]
+      lappend records $record
+      if {[lindex $record 2] >= $t} { set high $dx } else { set low $dx }
+    }
+  }
+  lappend records [convert $model 0 0 16.0]
+  for {set j 0} {$j < 32} {incr j} { lappend records [convert $model 0 0 [expr {2 * $j + 1.0}]] }
+  lappend records [convert $model 0 0 31.5]
   return $records
 }
-set errors [measure::interp_brackets [probe_records {{t} {expr {0.0}}}] 0.125]
-check [expr {[dict size $errors] == 63}] "63 thresholds bracketed ([dict size $errors])"
+proc expected {model t} {
+  lassign $model trips array_error
+  set k [step_of $t]
+  set slope [expr {0.001 * (1 << ($k - 1))}]
+  return [expr {[apply $array_error $t] + [lindex $trips [expr {$k - 1}]] / $slope}]
+}
+set clean [list {0 0 0 0 0 0} {{t} {expr {0.0}}}]
+set errors [measure::interp_decisions [interp_run $clean] 0.125]
+check [expr {[dict size $errors] == 63}] "63 thresholds placed ([dict size $errors])"
 set all_near 1
 dict for {t e} $errors { if {abs($e) > 0.0625 + 1e-9} { set all_near 0 } }
 check $all_near "ideal thresholds within 1/16 LSB"
-set errors [measure::interp_brackets [probe_records {{t} {expr {$t == 32 ? 0.3 : ($t == 17 ? -0.22 : 0.0)}}}] 0.125]
-check [expr {abs([dict get $errors 32] - 0.3) <= 0.0625 && abs([dict get $errors 17] + 0.22) <= 0.0625
-             && abs([dict get $errors 33]) <= 0.0625}] "a step-1 and a step-6 error recovered with their signs"
-set doubled [measure::interp_brackets [probe_records {{t} {expr {$t == 32 ? 0.2 : 0.0}}}] 0.125]
-set single [measure::interp_brackets [probe_records {{t} {expr {$t == 32 ? 0.1 : 0.0}}}] 0.125]
-check [expr {[dict get $doubled 32] - [dict get $single 32] > 0.04}] "twice the error reads larger"
-set records [probe_records {{t} {expr {0.0}}}]
-check [expr {[dict size [measure::interp_brackets [lreverse $records] 0.125]] == 63}] "records in either order"
-fails {measure::interp_brackets [lrange $records 3 end] 0.125} "a threshold never probed"
-check [expr {[dict size [measure::interp_brackets [linsert $records 0 {32 0 40}] 0.125]] == 63}] "any code is on the path of threshold 32"
-fails {measure::interp_brackets [linsert $records 0 {33 0 40}] 0.125} "a decision off the path of threshold 33"
-fails {measure::interp_brackets [linsert $records 0 {5 -7 5}] 0.125} "a threshold decided high below where it is decided low"
-fails {measure::interp_brackets [probe_records {{t} {expr {$t == 9 ? 0.6 : 0.0}}}] 0.125} "a threshold outside its window"
-fails {measure::interp_brackets [lreplace $records 0 0 {1 x 0}] 0.125} "a garbled record"
-fails {measure::interp_brackets [lreplace $records 0 0 {1 0}] 0.125} "a short record"
-fails {measure::interp_brackets $records 0.05} "brackets wider than asked"
+set model [list {0.3e-3 0.1e-3 0.0 -0.2e-3 0.0 0.5e-3} {{t} {expr {$t == 24 ? 0.2 : ($t == 47 ? -0.15 : 0.0)}}}]
+set errors [measure::interp_decisions [interp_run $model] 0.125]
+set worst 0.0
+set worst_at 0
+dict for {t e} $errors {
+  set miss [expr {abs($e - [expected $model $t])}]
+  if {$miss > $worst} { set worst $miss; set worst_at $t }
+}
+check [expr {$worst <= 0.0625 + 1e-9}] "step trips and array errors recovered (worst miss $worst LSB at $worst_at)"
+check [expr {abs([dict get $errors 32] - 0.3) <= 0.0625 + 1e-9 && abs([dict get $errors 48] - 0.05) <= 0.0625 + 1e-9}] "a step-1 trip of 0.3 mV moves threshold 32 by 0.3 LSB and 48 by 0.05 LSB"
+check [expr {abs([dict get $errors 24] - 0.2) <= 0.0625 + 1e-9 && abs([dict get $errors 47] - (-0.15 + 0.5 / 32)) <= 0.0625 + 1e-9}] "array errors keep their signs"
+set single [measure::interp_decisions [interp_run [list {0.2e-3 0 0 0 0 0} {{t} {expr {0.0}}}]] 0.125]
+set doubled [measure::interp_decisions [interp_run [list {0.4e-3 0 0 0 0 0} {{t} {expr {0.0}}}]] 0.125]
+check [expr {[dict get $doubled 32] - [dict get $single 32] > 0.1}] "twice the step-1 trip reads larger"
+set records [interp_run $model]
+check [expr {[dict size [measure::interp_decisions [lreverse $records] 0.125]] == 63}] "records in either order"
+fails {measure::interp_decisions [lrange $records 4 end] 0.125} "no bisected threshold at step 1"
+fails {measure::interp_decisions [linsert $records 0 {0 0 0 40.0 0 0 0 0 0 0}] 0.125} "a decision left the path"
+fails {measure::interp_decisions [lreplace $records 0 0 {32 0 x 32.0 0 0 0 0 0 0}] 0.125} "a garbled record"
+fails {measure::interp_decisions [lreplace $records 0 0 {32 0 40 32.0}] 0.125} "a short record"
+fails {measure::interp_decisions $records 0.05} "brackets wider than asked"
+set falling {}
+foreach record $records {
+  set row [lrange $record 0 3]
+  foreach v [lrange $record 4 end] { lappend row [expr {-$v}] }
+  lappend falling $row
+}
+fails {measure::interp_decisions $falling 0.125} "a top-plate difference of the wrong sign"
 
 # trip-search records: in order with rising times; stale, missing or garbled reports fail
 set trips [measure::phase_trips {{1 1.1e-6 -0.0012} {2 1.5e-6 0.0031} {3 1.9e-6 -4.5e-5}} 3]

@@ -1,5 +1,5 @@
-// The interp bench's search against an ideal fine stage with known threshold errors and a
-// common offset: every threshold bracketed to 1/8 LSB, in two interleaved chains.
+// The interp bench's search against an ideal fine stage with known thresholds: one threshold
+// of every step bracketed to 1/8 LSB in two interleaved chains, then the sweep positions.
 `timescale 1ns/1ps
 module tb_interp_search;
 
@@ -11,6 +11,7 @@ module tb_interp_search;
   logic        finished;
   real threshold [64];
   real x_of [$];
+  real swept [$];
   real lo [64], hi [64];
   int passed = 0, failed = 0, conversions = 0;
 
@@ -32,18 +33,18 @@ module tb_interp_search;
     return f;
   endfunction
 
-  // conversions every 20 cycles: sample at 3, hold until 19, code out from 26 for 10 cycles
+  // conversions every 20 cycles: sample at 3, hold until 19, code out from 26 for 10 cycles;
+  // controller outputs change just after the clock edge, as a register's do
   initial begin
     real x;
     for (int t = 1; t < 64; t++) begin
-      threshold[t] = t + 0.37 + ((t % 5) - 2) * 0.09 + (t == 32 ? 0.21 : 0.0);
+      threshold[t] = t + 0.37 + ((t % 5) - 2) * 0.09 + (t == 32 ? 0.21 : 0.0) - (t == 4 ? 0.3 : 0.0);
       lo[t] = -1.0e9; hi[t] = 1.0e9;
     end
     #12 rst_n = 1'b1;
     #20 cal_valid = 1'b1;
     fork
       forever begin
-        // controller outputs change just after the clock edge, as a register's do
         @(posedge clk_bit); @(posedge clk_bit); @(posedge clk_bit);
         #0.3 tsw = 1'b0;
         @(posedge clk_bit); @(negedge clk_bit);
@@ -54,7 +55,6 @@ module tb_interp_search;
         conversions++;
       end
       begin
-        // the first code comes 26 cycles after the first conversion starts
         repeat (26) @(posedge clk_bit);
         forever begin
           x = x_of.pop_front();
@@ -68,10 +68,10 @@ module tb_interp_search;
     join_none
   end
 
+  // each report: a bisection probe narrows its threshold, a sweep conversion is listed
   logic past_done = 1'b0;
   always @(posedge clk_bit) begin
     if (done && !past_done) begin
-      // the search updates rec_t on the edge after done rises; read it two edges later
       fork begin
         @(posedge clk_bit); @(negedge clk_bit);
         if (rec_t != 0) begin
@@ -85,21 +85,36 @@ module tb_interp_search;
     past_done <= done;
   end
 
+  // the sweep positions, read while each conversion holds its sample
+  always @(negedge tsw) begin
+    fork begin
+      @(posedge clk_bit); @(negedge clk_bit);
+      if (!dut.bisecting && stim != 11'd256) swept.push_back(real'(stim) / 16.0);
+    end join_none
+  end
+
+  int targets [6] = '{32, 16, 8, 4, 2, 33};
+
   initial begin
     wait (finished);
-    repeat (60) @(posedge clk_bit);
-    for (int t = 1; t < 64; t++) begin
+    repeat (80) @(posedge clk_bit);
+    foreach (targets[i]) begin
+      int t;
+      t = targets[i];
       check(lo[t] < threshold[t] && threshold[t] <= hi[t] && hi[t] - lo[t] <= 0.126,
             $sformatf("threshold %0d at %f bracketed by %f .. %f", t, threshold[t], lo[t], hi[t]));
     end
-    check(conversions < 220, $sformatf("search took %0d conversions", conversions));
+    check(swept.size() == 33 && swept[0] == 1.0 && swept[31] == 63.0 && swept[32] == 31.5,
+          $sformatf("sweep of 33 positions (%0d, first %f, last %f)", swept.size(),
+                    swept.size() ? swept[0] : -1.0, swept.size() ? swept[swept.size() - 1] : -1.0));
+    check(conversions < 64, $sformatf("search and sweep took %0d conversions", conversions));
     $display("interp_search: %0d passed, %0d failed", passed, failed);
     $finish;
   end
 
   initial begin
     #100000;
-    $display("FAIL interp search did not finish (%0d conversions, t %0d %0d, lo %0d hi %0d, wide %b, done %b)", conversions, dut.t[0], dut.t[1], dut.lo[0], dut.hi[0], dut.wide[0], dut.chain_done[0]);
+    $display("FAIL interp search did not finish");
     $display("interp_search: %0d passed, %0d failed", passed, failed + 1);
     $finish;
   end

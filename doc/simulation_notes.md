@@ -28,3 +28,6 @@ These are the simulator traps met while building the benches, and how each bench
   the runs took 813 instead of 854 CPU seconds at tt and 855 instead of 887 at ss_cold (four
   runs sharing the machine with other work, so the saving is only indicative). KLU is never
   used for `.noise`, which it breaks.
+- cal_steps stays on Sparse. Under KLU its tt run stopped with "timestep too small" at
+  2.526 us, in the step-3 trials where the fine comparator is clocked on floating top plates
+  with a few groups connected; the same deck on Sparse ran to the end.
