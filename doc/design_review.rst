@@ -157,3 +157,78 @@ A second reading of the plan and the specification raised two more cases.
        bench converts back to back, so the next sample's coarse search overlaps every
        conversion's steps 4 to 6, and its thresholds are within 0.112 LSB at tt. It does not
        yet follow each conversion with full-scale samples of both signs (pending).
+
+The review of the first circuit raised six more cases. The figures in the status column come
+from the runs that the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - DR13
+     - high
+     - interp read the fine top-plate voltages as the comparator clock rose, so a comparator
+       offset that changes from step to step never reached its figure. cal_steps put the
+       step-1 trip point 0.68 LSB from the whole-array one at tt while interp reported
+       0.112 LSB.
+     - The interp bench now bisects one threshold of every step (32, 16, 8, 4, 2 and 33)
+       over whole conversions, so the comparator's own trip at each step comes from its
+       decisions. The other thresholds are placed where their top-plate lines reach their
+       step's trip. Every conversion's six decisions are recorded, and the post script fails
+       the run when a decision leaves the path by 0.5 LSB or more.
+     - ``interp`` at every corner (reduced bench: bias, RA, fine array and both comparators,
+       the coarse side as its top-plate capacitance with the TEM and AUX halves on reference
+       switches). STATUS_DR13
+   * - DR14
+     - low
+     - The RA trim search starts while nbias still charges from the 10 uA pin.
+     - The RA's trim units are now 3.1 um at the diode's 2 um length, which cuts the gate on
+       nbias from about 650 to about 400 um2. The first RA trial now comes 65 bit cycles after
+       the bias wait, because the comparator search takes 45.
+     - Own row ``ra_startup``: the RA offset at trim code 31, 280 ns after enable, against its
+       settled value, at most 0.05 mV. STATUS_DR14
+   * - DR15
+     - medium
+     - The cal bench's trip search opened the bottom and vcm switches on one edge and sampled
+       for 15 ns, while calibration opens them apart after 35 ns, so offset_after_cal judged a
+       decision other than the one calibration trimmed.
+     - The trip search (``benches/logic/trip_search.sv``) now times every trial exactly as
+       the controller's RA trial: seven cycles of sampling, the vcm switches open at 8, the
+       equaliser at 9, connect and decide at 10. Trip points that land at the end of their
+       search window now fail the post script.
+     - ``cal`` at every corner and over the 20 seeds. STATUS_DR15
+   * - DR16
+     - high
+     - The fine comparator's trim step was 0.43 to 0.98 mV, so its search left up to half a
+       step, and the RA trim, searched with the whole array, cancels that residual only at
+       the whole array's sensitivity. Step 1 kept about one LSB for each millivolt of residual.
+       The trim was also searched on driven inputs while step 1 decides on floating plates.
+     - The fine comparator has a 9-bit trim with steps of at most 0.12 mV at every corner.
+       The controller searches it on floating top plates with step 1's spacing: the vcm
+       switches open half a cycle before the equaliser, and the votes come 1.5 cycles after
+       it. Calibration now takes 7.28 sample periods.
+     - ``cal_steps``: the trip point deciding at each of the six steps against the whole
+       array (own row ``cal_step_shift``, 0.1 LSB), every corner, each trial with the RA
+       trial's timing and the earlier steps connected one a cycle. STATUS_DR16
+   * - DR17
+     - medium
+     - ra_settling stepped only to +L.
+     - The ra bench steps 2L from the opposite residue to +-1.5L and +-2L into one fine
+       sub-array with its real switch bank (the fine_array subcircuit).
+     - Own row ``ra_settling`` at every corner. STATUS_DR17
+   * - DR18
+     - low
+     - The coarse top switch and the bootstrap's hold race on one edge; the fine comparator's
+       clock-to-valid time at ss_cold with a small input is near the controller's sampling
+       edge; the fine connection switches' settling at ss_cold and CDAC_U's droop over its
+       longer hold at ff_hot were not shown; cal_post warned rather than failed at the end of
+       a search range.
+     - Each is shown by a figure. cal_post now fails at the end of a window.
+     - Own rows ``cdac_sampling_order`` (top switch open before any input switch, at least
+       50 ps) and ``cdac_reference_gap`` (at least 100 ps) on the cdac_coarse bench with the
+       real bootstrap. STATUS_DR18
