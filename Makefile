@@ -78,7 +78,7 @@ signoff: cosim
 
 # each block's shortest bench at the crossed corners, outside CI; a failed run stays in the table
 CROSSED_CORNERS := ss_cold_high ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSSED_BENCHES := ra bootstrap cdac_coarse comp_fine
+CROSSED_BENCHES := ra bootstrap cdac_coarse comp
 CROSSED_LOGS    := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),$(BUILD)/crossed/$(b).$(c).log))
 
 crossed: $(CROSSED_LOGS)

@@ -1,16 +1,17 @@
-comp: decision time, trim and noise of both comparators
+comp: trim, decision time and noise of comp_fine, trip and decision time of comp_coarse
 
 .csparam vddv = {vdd}
 vdda vdda 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 2.5n 0.1n 0.1n 2.4n 5n)
+vclk clk_src 0 pulse(0 {vdd} 0.3n 0.1n 0.1n 2.4n 5n)
 rclk clk_src clk 100
 
 * fine comparator on the fine top nodes
-* The first evaluation of every run is pushed 5 mV negative, so the held output starts at 0.
+* A bisection run evaluates once, from a held 0 set by .ic. A timing run evaluates twice, the first
+* pushed 5 mV to the opposite side, so the second always moves the held output.
 vfp fp_dc 0 0.9
 vfn fn_dc 0 0.9
-vpre_level pre_level 0 -5m
-vpre_gate pre_gate 0 pwl(0 1 4.4n 1 4.5n 0)
+vpre_level pre_level 0 0
+vpre_gate pre_gate 0 pwl(0 1 2.9n 1 3.0n 0)
 bpre fp_pre fp_dc v = v(pre_level)*v(pre_gate)
 rfp fp_pre inp 200
 rfn fn_dc inn 200
@@ -21,29 +22,38 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 0
-vt5 t5 0 {vdd}
-xfine inp inn clk outp t0 t1 t2 t3 t4 t5 vdda 0 comp_fine
+vt5 t5 0 0
+vt6 t6 0 0
+vt7 t7 0 0
+vt8 t8 0 {vdd}
+xfine inp inn clk outp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdda 0 comp_fine
 cload_f outp 0 5f
+.ic v(outp)=0 v(xfine.outb)={vdd}
 
 * coarse comparator on the coarse top plates
 vcp cp_dc 0 0.9
 vcn cn_dc 0 0.9
-vcpre_level cpre_level 0 -20m
+vcpre_level cpre_level 0 0
 bcpre cp_pre cp_dc v = v(cpre_level)*v(pre_gate)
 rcp cp_pre cinp 200
 rcn cn_dc cinn 200
 ccoarse_p cinp 0 1.65p
 ccoarse_n cinn 0 1.65p
-xcoarse cinp cinn clk coutp vdda 0 comp_coarse
+* its clock runs only in its own runs
+vcgate cgate 0 0
+bclkc clkc_s 0 v = v(clk_src)*v(cgate)
+rclkc clkc_s clkc 100
+xcoarse cinp cinn clkc coutp vdda 0 comp_coarse
 cload_c coutp 0 5f
+.ic v(coutp)=0 v(xcoarse.outb)={vdd}
 
-* noise copy at code 32
+* noise copy at code 256
 * Its clock is raised only for the noise run. The inductors then hold dp and dn at vdda, which is
 * the start of integration with the pair in saturation.
 vnclk nclk 0 0
 vnp ninp 0 dc 0.9 ac 1
 vnn ninn 0 0.9
-xnoise ninp ninn nclk noutp 0 0 0 0 0 vdda vdda 0 comp_fine
+xnoise ninp ninn nclk noutp 0 0 0 0 0 0 0 0 vdda vdda 0 comp_fine
 lhold_p vdda xnoise.dp 1
 lhold_n vdda xnoise.dn 1
 
@@ -51,93 +61,228 @@ lhold_n vdda xnoise.dn 1
 .control
 save inp inn outp cinp cinn coutp clk xfine.lp xfine.ln
 set vdd_v = "$&vddv"
+set bad = 0
 
-* fine trip point at codes 0, 31, 32 and 63
-foreach code 0 63 31 32
+* fine trip points
+* Both ends are bisected first, over +-60 mV, and give the mean step. A code with a width is then
+* bisected round the trip that the mean step predicts, and a code with width 0 between six mean
+* steps below the code before it and half a step above, so a step that is not positive stays
+* inside its bracket and shows as a negative step. A trip on a bracket edge is flagged.
+* Beside the ends, the codes are the nine carries next to mid-code (255 to 256 moves bit 8 alone,
+* 383 to 384 bit 7 against bits 0 to 6).
+set codes = ( 0 1 511 510 255 256 257 258 259 260 263 264 271 272 287 288 319 320 383 384 )
+set widths = ( 120m 0 120m 0 2m 0 0 0 2m 0 2m 0 3m 0 4m 0 6m 0 10m 0 )
+set trips = ( )
+let step_mean = 0
+let count = 0
+let trip_prev = 0
+foreach code $codes
+  let count = count + 1
+  set index = "$&count"
   let c = $code
-  foreach bit 0 1 2 3 4 5
+  let width = $widths[$index]
+  if width > 0.1
+    let lo = -width/2
+    let hi = width/2
+  else
+    if width > 0
+      let centre = -(c - 256)*step_mean
+      if c > 256
+        let centre = $trips[6] - (c - 256)*step_mean
+      end
+      let lo = centre - width/2
+      let hi = centre + width/2
+    else
+      let lo = trip_prev - 6*step_mean
+      let hi = trip_prev + step_mean/2
+      if c = 510
+        let lo = trip_prev - step_mean/2
+        let hi = trip_prev + 6*step_mean
+      end
+      if step_mean = 0
+        let lo = trip_prev - 1m
+        let hi = trip_prev + 0.2m
+      end
+    end
+  end
+  let lo0 = lo
+  let hi0 = hi
+  foreach bit 0 1 2 3 4 5 6 7 8
     let b = floor(c/2^$bit) - 2*floor(c/2^($bit+1))
     let tv = b*vddv
     alter vt$bit dc = $&tv
   end
-  set lo = -40m
-  set hi = 40m
-  repeat 13
-    let mid = ($lo + $hi)/2
+  set lo_s = "$&lo"
+  set hi_s = "$&hi"
+  let gap = hi - lo
+  while gap > 1.5u
+    let mid = ($lo_s + $hi_s)/2
     let vp = 0.9 + mid/2
     let vn = 0.9 - mid/2
     alter vfp dc = $&vp
     alter vfn dc = $&vn
-    tran 20p 9.5n
+    tran 20p 3.5n
+    let tend = time[length(time)-1]
     let last = v(outp)[length(v(outp))-1]
-    if last > vddv/2
-      set hi = "$&mid"
-    else
-      set lo = "$&mid"
-    end
+    set tend_s = "$&tend"
+    set last_s = "$&last"
     destroy all
+    if $tend_s < 3.49n
+      set bad = 1
+    end
+    if $last_s > vddv/2
+      set hi_s = "$&mid"
+    else
+      set lo_s = "$&mid"
+    end
+    let gap = $hi_s - $lo_s
   end
-  let trip = ($lo + $hi)/2
-  set trip_$code = "$&trip"
+  let trip = ($lo_s + $hi_s)/2
+  if abs(trip - lo0) < 3u
+    echo "fine trip of code $code on the lower bracket edge"
+    set bad = 1
+  end
+  if abs(trip - hi0) < 3u
+    echo "fine trip of code $code on the upper bracket edge"
+    set bad = 1
+  end
+  set trips = ( $trips "$&trip" )
+  let trip_prev = trip
+  if c = 510
+    let step_mean = ($trips[1] - $trips[3])/511
+  end
 end
-let trip0 = $trip_0
-let trip32 = $trip_32
-let trip63 = $trip_63
-let trip31 = $trip_31
-let trip32_mv = trip32*1000
-let trim_lo = -(trip0 - trip32)*1000
-let trim_hi = -(trip63 - trip32)*1000
-let trim_step = (trim_hi - trim_lo)/63
-let msb_step = -(trip32 - trip31)*1000/trim_step
-echo "fine_trip_c32_mv = $&trip32_mv"
-echo "fine_trim_lo_mv = $&trim_lo"
-echo "fine_trim_hi_mv = $&trim_hi"
-echo "fine_trim_step_mv = $&trim_step"
-echo "fine_trim_msb_step_lsb = $&msb_step"
+echo "fine trips (V), in code order: $trips"
 
-* coarse trip point
-set lo = -25m
-set hi = 25m
+* steps, reach and the residual of a rounding search
+* Each pair gives the positions of a code and the next one in the list above.
+let step_min = 1
+let step_max = -1
+foreach pair 1_2 4_3 5_6 6_7 7_8 9_10 11_12 13_14 15_16 17_18 19_20
+  set lower = `echo $pair | cut -d_ -f1`
+  set upper = `echo $pair | cut -d_ -f2`
+  let step = $trips[$lower] - $trips[$upper]
+  if step < step_min
+    let step_min = step
+  end
+  if step > step_max
+    let step_max = step
+  end
+end
+let trip_mid = $trips[6]
+let trip_mid_mv = trip_mid*1000
+let reach_lo_mv = $trips[1]*1000
+let reach_hi_mv = -$trips[3]*1000
+let reach_mv = reach_lo_mv
+if reach_hi_mv < reach_mv
+  let reach_mv = reach_hi_mv
+end
+let step_min_mv = step_min*1000
+let step_max_mv = step_max*1000
+let step_mean_mv = step_mean*1000
+let residual_mv = step_max_mv/2
+set names = ( fine_trip_c256_mv fine_reach_lo_mv )
+set values = ( "$&trip_mid_mv" "$&reach_lo_mv" )
+set names = ( $names fine_reach_hi_mv fine_trim_reach_mv )
+set values = ( $values "$&reach_hi_mv" "$&reach_mv" )
+set names = ( $names fine_step_mean_mv fine_step_min_mv )
+set values = ( $values "$&step_mean_mv" "$&step_min_mv" )
+set names = ( $names fine_step_max_mv fine_residual_mv )
+set values = ( $values "$&step_max_mv" "$&residual_mv" )
+
+* coarse trip point, with its own clock running
+alter vcgate dc = 1
+set lo_s = -25m
+set hi_s = 25m
 repeat 12
-  let mid = ($lo + $hi)/2
+  let mid = ($lo_s + $hi_s)/2
   let vp = 0.9 + mid/2
   let vn = 0.9 - mid/2
   alter vcp dc = $&vp
   alter vcn dc = $&vn
-  tran 20p 9.5n
+  tran 20p 3.5n
+  let tend = time[length(time)-1]
   let last = v(coutp)[length(v(coutp))-1]
-  if last > vddv/2
-    set hi = "$&mid"
-  else
-    set lo = "$&mid"
-  end
+  set tend_s = "$&tend"
+  set last_s = "$&last"
   destroy all
+  if $tend_s < 3.49n
+    set bad = 1
+  end
+  if $last_s > vddv/2
+    set hi_s = "$&mid"
+  else
+    set lo_s = "$&mid"
+  end
 end
-let ctrip = ($lo + $hi)/2
+let ctrip = ($lo_s + $hi_s)/2
 let ctrip_mv = ctrip*1000
-echo "coarse_trip_mv = $&ctrip_mv"
+set names = ( $names coarse_trip_mv )
+set values = ( $values "$&ctrip_mv" )
 
-* decision times, 0.1 mV (fine) and 1 mV (coarse) past the trip points
-let vp = 0.9 + (trip32 + 0.1m)/2
-let vn = 0.9 - (trip32 + 0.1m)/2
-alter vfp dc = $&vp
-alter vfn dc = $&vn
-let vp = 0.9 + (ctrip + 1m)/2
-let vn = 0.9 - (ctrip + 1m)/2
-alter vcp dc = $&vp
-alter vcn dc = $&vn
-tran 5p 10n
-let lcm = (v(xfine.lp) + v(xfine.ln))/2
-let vlatch = vddv - 0.4
-meas tran tf trig v(clk) val=$&vddv/2 rise=2 targ v(outp) val=$&vddv/2 rise=1 td=7n
-meas tran tc trig v(clk) val=$&vddv/2 rise=2 targ v(coutp) val=$&vddv/2 rise=1 td=7n
-meas tran tint trig v(clk) val=$&vddv/2 rise=2 targ lcm val=$&vlatch fall=2
-let fine_ns = tf*1e9
-let coarse_ns = tc*1e9
-echo "fine_tdec_ns = $&fine_ns"
-echo "coarse_tdec_ns = $&coarse_ns"
-set tint_s = "$&tint"
-destroy all
+* clock-to-valid at code 256, 0.1 mV (fine) and 1 mV (coarse) past the trip points, both signs
+* The controller samples 2.5 ns after the comparator clock, less 0.3 ns of clock-to-output and 20 ps
+* of bridge, so the fine output must be valid 2.18 ns after the 50% point of clk.
+alter vt8 dc = $vdd_v
+foreach bit 0 1 2 3 4 5 6 7
+  alter vt$bit dc = 0
+end
+let fine_valid = 0
+let coarse_valid = 0
+let tint_max = 0
+foreach sign 1 -1
+  let vp = 0.9 + (trip_mid + $sign*0.1m)/2
+  let vn = 0.9 - (trip_mid + $sign*0.1m)/2
+  alter vfp dc = $&vp
+  alter vfn dc = $&vn
+  let vp = 0.9 + (ctrip + $sign*1m)/2
+  let vn = 0.9 - (ctrip + $sign*1m)/2
+  alter vcp dc = $&vp
+  alter vcn dc = $&vn
+  let pre = -$sign*5m
+  alter vpre_level dc = $&pre
+  let pre = -$sign*20m
+  alter vcpre_level dc = $&pre
+  tran 5p 8n
+  let tend = time[length(time)-1]
+  if tend < 7.99n
+    set bad = 1
+  end
+  let tf = 1
+  let tc = 1
+  if $sign > 0
+    meas tran tf trig v(clk) val=$&vddv/2 rise=2 targ v(outp) val=$&vddv/2 rise=1 td=5n
+    meas tran tc trig v(clk) val=$&vddv/2 rise=2 targ v(coutp) val=$&vddv/2 rise=1 td=5n
+  else
+    meas tran tf trig v(clk) val=$&vddv/2 rise=2 targ v(outp) val=$&vddv/2 fall=1 td=5n
+    meas tran tc trig v(clk) val=$&vddv/2 rise=2 targ v(coutp) val=$&vddv/2 fall=1 td=5n
+  end
+  let lcm = (v(xfine.lp) + v(xfine.ln))/2
+  let vlatch = vddv - 0.4
+  let tint = 1
+  meas tran tint trig v(clk) val=$&vddv/2 rise=2 targ lcm val=$&vlatch fall=2
+  set tf_s = "$&tf"
+  set tc_s = "$&tc"
+  set tint_s = "$&tint"
+  destroy all
+  if $tf_s > fine_valid
+    let fine_valid = $tf_s
+  end
+  if $tc_s > coarse_valid
+    let coarse_valid = $tc_s
+  end
+  if $tint_s > tint_max
+    let tint_max = $tint_s
+  end
+end
+let fine_ns = fine_valid*1e9
+let coarse_ns = coarse_valid*1e9
+let tint_ns = tint_max*1e9
+set names = ( $names fine_valid_ns fine_integration_ns )
+set values = ( $values "$&fine_ns" "$&tint_ns" )
+set names = ( $names coarse_tdec_ns )
+set values = ( $values "$&coarse_ns" )
+set tint_s = "$&tint_max"
 
 * noise estimate: pair density over the integration time
 delete all
@@ -147,7 +292,19 @@ setplot previous
 let sv = inoise_spectrum[0]
 let sigma_mv = sv*sqrt(1/(2*$tint_s))*1000
 let sv_nv = sv*1e9
-echo "fine_noise_density_nv = $&sv_nv"
-echo "fine_noise_est_mv = $&sigma_mv"
+set names = ( $names fine_noise_density_nv fine_noise_est_mv )
+set values = ( $values "$&sv_nv" "$&sigma_mv" )
+
+* figures only from a complete set of runs
+if $bad = 1
+  echo "comp: a run ended early or a trip sat on its bracket edge"
+else
+  let count = 0
+  foreach name $names
+    let count = count + 1
+    set index = "$&count"
+    echo "$name = $values[$index]"
+  end
+end
 .endc
 .end

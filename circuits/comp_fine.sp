@@ -1,4 +1,4 @@
-.subckt comp_fine inp inn clk outp t0 t1 t2 t3 t4 t5 vdda vss
+.subckt comp_fine inp inn clk outp t0 t1 t2 t3 t4 t5 t6 t7 t8 vdda vss
 
 * clock buffer
 xclk_inv1_n clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ first stage of the clock buffer
@@ -8,24 +8,33 @@ xclk_inv2_p clk_i clk_b vdda vdda sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.7
 
 * input pair and tail
 xtail tail clk_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ limits the integration current
-xin_p dp inp tail vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ 1.8 um2: offset sigma near 4 mV, inside the trim reach
+xin_p dp inp tail vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ 1.8 um2: offset sigma 3.2 mV, 4 sigma inside the trim reach
 xin_n dn inn tail vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ matches in_p
 
+* kickback neutralisation
+* Each input sees the opposite drain through a half-width copy of the pair with source and drain
+* tied, which matches the pair's gate-drain capacitance in saturation and in triode. On floating
+* top plates the drains' split in the latch phase otherwise feeds back through the pair and changes
+* the trim's gain by 16% against driven inputs, so a search on floating plates would leave that
+* share of the comparator's own offset in every decision on the whole array.
+xneut_p dn inp dn vss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  $ one finger of in_p
+xneut_n dp inn dp vss sg13_lv_nmos w=3u l=0.3u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
 * cross-coupled latch
-xlat_np lp ln dp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fast regeneration
-xlat_nn ln lp dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches lat_np
-xlat_pp lp ln vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ fast regeneration
-xlat_pn ln lp vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches lat_pp
+xlat_np lp ln dp vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ regenerates against the trim load on lp and ln
+xlat_nn ln lp dn vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ matches lat_np
+xlat_pp lp ln vdda vdda sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ restores the high side
+xlat_pn ln lp vdda vdda sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  $ matches lat_pp
 
 * reset to vdda while clk is low
 xrst_dp dp clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
 xrst_dn dn clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
-xrst_lp lp clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
-xrst_ln ln clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  $ resets its node in 1 ns
+xrst_lp lp clk_i vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ resets latch and trim load in 1 ns
+xrst_ln ln clk_i vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches rst_lp
 
 * integration load
-xload_dp vss dp vss vss sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ 45 fF MOS load: integration time sets the noise
-xload_dn vss dn vss vss sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u  $ 45 fF MOS load: integration time sets the noise
+xload_dp vss dp vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  $ 75 fF MOS load: integration time sets the noise
+xload_dn vss dn vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  $ matches load_dp
 
 * SR latch
 * lp and ln see the same inverter load whatever the held state, to avoid hysteresis.
@@ -53,47 +62,76 @@ cw_clk_i clk_i vss 2f  $ local route
 
 * trim drivers
 * The drivers scale with their bit, so the channel charge of every trim capacitor returns equally fast.
-xt0_inv1_n t0_b t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-xt0_inv1_p t0_b t0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-xt0_inv2_n t0_d t0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-xt0_inv2_p t0_d t0_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-xt1_inv1_n t1_b t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-xt1_inv1_p t1_b t1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-xt1_inv2_n t1_d t1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-xt1_inv2_p t1_d t1_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ static, minimum
-xt2_inv1_n t2_b t2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ scaled with bit 2
-xt2_inv1_p t2_b t2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ scaled with bit 2
-xt2_inv2_n t2_d t2_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ scaled with bit 2
-xt2_inv2_p t2_d t2_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  $ scaled with bit 2
-xt3_inv1_n t3_b t3 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u  $ scaled with bit 3
-xt3_inv1_p t3_b t3 vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u  $ scaled with bit 3
-xt3_inv2_n t3_d t3_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u  $ scaled with bit 3
-xt3_inv2_p t3_d t3_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u  $ scaled with bit 3
-xt4_inv1_n t4_b t4 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u  $ scaled with bit 4
-xt4_inv1_p t4_b t4 vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u  $ scaled with bit 4
-xt4_inv2_n t4_d t4_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u  $ scaled with bit 4
-xt4_inv2_p t4_d t4_b vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u  $ scaled with bit 4
-xt5_inv1_n t5_b t5 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u  $ scaled with bit 5
-xt5_inv1_p t5_b t5 vdda vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u  $ scaled with bit 5
-xt5_inv2_n t5_d t5_b vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u  $ scaled with bit 5
-xt5_inv2_p t5_d t5_b vdda vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u  $ scaled with bit 5
+xt0_inv1_n t0_b t0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt0_inv1_p t0_b t0 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt0_inv2_n t0_d t0_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt0_inv2_p t0_d t0_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt1_inv1_n t1_b t1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt1_inv1_p t1_b t1 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt1_inv2_n t1_d t1_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt1_inv2_p t1_d t1_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt2_inv1_n t2_b t2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt2_inv1_p t2_b t2 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt2_inv2_n t2_d t2_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt2_inv2_p t2_d t2_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt3_inv1_n t3_b t3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt3_inv1_p t3_b t3 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt3_inv2_n t3_d t3_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt3_inv2_p t3_d t3_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt4_inv1_n t4_b t4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt4_inv1_p t4_b t4 vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt4_inv2_n t4_d t4_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt4_inv2_p t4_d t4_b vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static, minimum
+xt5_inv1_n t5_b t5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ scaled with bit 5
+xt5_inv1_p t5_b t5 vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ scaled with bit 5
+xt5_inv2_n t5_d t5_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ scaled with bit 5
+xt5_inv2_p t5_d t5_b vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ scaled with bit 5
+xt6_inv1_n t6_b t6 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u $ scaled with bit 6
+xt6_inv1_p t6_b t6 vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u $ scaled with bit 6
+xt6_inv2_n t6_d t6_b vss vss sg13_lv_nmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u $ scaled with bit 6
+xt6_inv2_p t6_d t6_b vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=2 as=0.408p ad=0.228p ps=3.76u pd=1.96u $ scaled with bit 6
+xt7_inv1_n t7_b t7 vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u $ scaled with bit 7
+xt7_inv1_p t7_b t7 vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u $ scaled with bit 7
+xt7_inv2_n t7_d t7_b vss vss sg13_lv_nmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u $ scaled with bit 7
+xt7_inv2_p t7_d t7_b vdda vdda sg13_lv_pmos w=2.4u l=0.13u ng=4 as=0.636p ad=0.456p ps=5.72u pd=3.92u $ scaled with bit 7
+xt8_inv1_n t8_b t8 vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u $ scaled with bit 8
+xt8_inv1_p t8_b t8 vdda vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u $ scaled with bit 8
+xt8_inv2_n t8_d t8_b vss vss sg13_lv_nmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u $ scaled with bit 8
+xt8_inv2_p t8_d t8_b vdda vdda sg13_lv_pmos w=4.8u l=0.13u ng=8 as=1.092p ad=0.912p ps=9.64u pd=7.84u $ scaled with bit 8
 
 * trim capacitors
 * A MOS capacitor loads its node only while its source and drain sit at vss.
-* Bit i set loads dn and frees dp, so a higher code favours outp.
-xtrim0_p t0_d dp t0_d vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ 1 x 0.3 um: 0.43 to 0.98 mV a code over the corners
-xtrim0_n t0_b dn t0_b vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ matches the dp side
-xtrim1_p t1_d dp t1_d vss sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  $ 2 x 0.3 um: 0.43 to 0.98 mV a code over the corners
-xtrim1_n t1_b dn t1_b vss sg13_lv_nmos w=0.6u l=0.13u ng=2 as=0.204p ad=0.114p ps=2.56u pd=1.36u  $ matches the dp side
-xtrim2_p t2_d dp t2_d vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ 4 x 0.3 um: 0.43 to 0.98 mV a code over the corners
-xtrim2_n t2_b dn t2_b vss sg13_lv_nmos w=1.2u l=0.13u ng=4 as=0.318p ad=0.228p ps=3.92u pd=2.72u  $ matches the dp side
-xtrim3_p t3_d dp t3_d vss sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ 8 x 0.3 um: 0.43 to 0.98 mV a code over the corners
-xtrim3_n t3_b dn t3_b vss sg13_lv_nmos w=2.4u l=0.13u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u  $ matches the dp side
-xtrim4_p t4_d dp t4_d vss sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ 16 x 0.3 um: 0.43 to 0.98 mV a code over the corners
-xtrim4_n t4_b dn t4_b vss sg13_lv_nmos w=4.8u l=0.13u ng=16 as=1.002p ad=0.912p ps=12.08u pd=10.88u  $ matches the dp side
-xtrim5_p t5_d dp t5_d vss sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u  $ 32 x 0.3 um: 0.43 to 0.98 mV a code over the corners
-xtrim5_n t5_b dn t5_b vss sg13_lv_nmos w=9.6u l=0.13u ng=32 as=1.914p ad=1.824p ps=22.96u pd=21.76u  $ matches the dp side
-* one fixed unit on dp centres the range on code 32
-xtrim_mid vss dp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  $ one unit
+* Bit i set loads ln and frees lp, so a higher code favours outp.
+* The trim loads lp and ln, not dp and dn. Those nodes stay near vdda until the latch takes over,
+* so the capacitors stay fully inverted, and the step changes 1.65x over the corners against 2.2x on
+* dp and dn, which 512 codes could not cover. Bits 4 to 8 are 1 to 16 fingers of one 0.16 um unit.
+* Bits 0 to 3 are below the smallest device, so each swaps a wide and a 0.15 um device between the
+* nodes and only their difference moves.
+xtrim0_nw t0_b ln t0_b vss sg13_lv_nmos w=0.16u l=0.375u ng=1 as=0.0544p ad=0.0544p ps=1u pd=1u  $ long, for more channel against the fixed edge charge
+xtrim0_pn t0_b lp t0_b vss sg13_lv_nmos w=0.15u l=0.375u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim0_pw t0_d lp t0_d vss sg13_lv_nmos w=0.16u l=0.375u ng=1 as=0.0544p ad=0.0544p ps=1u pd=1u
+xtrim0_nn t0_d ln t0_d vss sg13_lv_nmos w=0.15u l=0.375u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim1_nw t1_b ln t1_b vss sg13_lv_nmos w=0.17u l=0.375u ng=1 as=0.0578p ad=0.0578p ps=1.02u pd=1.02u
+xtrim1_pn t1_b lp t1_b vss sg13_lv_nmos w=0.15u l=0.375u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim1_pw t1_d lp t1_d vss sg13_lv_nmos w=0.17u l=0.375u ng=1 as=0.0578p ad=0.0578p ps=1.02u pd=1.02u
+xtrim1_nn t1_d ln t1_d vss sg13_lv_nmos w=0.15u l=0.375u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim2_nw t2_b ln t2_b vss sg13_lv_nmos w=0.19u l=0.375u ng=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
+xtrim2_pn t2_b lp t2_b vss sg13_lv_nmos w=0.15u l=0.375u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim2_pw t2_d lp t2_d vss sg13_lv_nmos w=0.19u l=0.375u ng=1 as=0.0646p ad=0.0646p ps=1.06u pd=1.06u
+xtrim2_nn t2_d ln t2_d vss sg13_lv_nmos w=0.15u l=0.375u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim3_nw t3_b ln t3_b vss sg13_lv_nmos w=0.23u l=0.38u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u  $ 5 nm longer than bits 0 to 2: sets the carry into bit 4
+xtrim3_pn t3_b lp t3_b vss sg13_lv_nmos w=0.15u l=0.38u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim3_pw t3_d lp t3_d vss sg13_lv_nmos w=0.23u l=0.38u ng=1 as=0.0782p ad=0.0782p ps=1.14u pd=1.14u
+xtrim3_nn t3_d ln t3_d vss sg13_lv_nmos w=0.15u l=0.38u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xtrim4_p t4_d lp t4_d vss sg13_lv_nmos w=0.16u l=0.345u ng=1 as=0.0544p ad=0.0544p ps=1u pd=1u  $ one unit
+xtrim4_n t4_b ln t4_b vss sg13_lv_nmos w=0.16u l=0.345u ng=1 as=0.0544p ad=0.0544p ps=1u pd=1u
+xtrim5_p t5_d lp t5_d vss sg13_lv_nmos w=0.32u l=0.345u ng=2 as=0.1088p ad=0.0608p ps=2u pd=1.08u  $ 2 x 0.16 um
+xtrim5_n t5_b ln t5_b vss sg13_lv_nmos w=0.32u l=0.345u ng=2 as=0.1088p ad=0.0608p ps=2u pd=1.08u
+xtrim6_p t6_d lp t6_d vss sg13_lv_nmos w=0.64u l=0.345u ng=4 as=0.1632p ad=0.1216p ps=3u pd=2.16u  $ 4 x 0.16 um
+xtrim6_n t6_b ln t6_b vss sg13_lv_nmos w=0.64u l=0.345u ng=4 as=0.1632p ad=0.1216p ps=3u pd=2.16u
+xtrim7_p t7_d lp t7_d vss sg13_lv_nmos w=1.28u l=0.345u ng=8 as=0.272p ad=0.2432p ps=5u pd=4.32u  $ 8 x 0.16 um
+xtrim7_n t7_b ln t7_b vss sg13_lv_nmos w=1.28u l=0.345u ng=8 as=0.272p ad=0.2432p ps=5u pd=4.32u
+xtrim8_p t8_d lp t8_d vss sg13_lv_nmos w=2.56u l=0.345u ng=16 as=0.4896p ad=0.4864p ps=9u pd=8.64u  $ 16 x 0.16 um
+xtrim8_n t8_b ln t8_b vss sg13_lv_nmos w=2.56u l=0.345u ng=16 as=0.4896p ad=0.4864p ps=9u pd=8.64u
 
 .ends comp_fine

@@ -1,0 +1,201 @@
+comp_fine_float: trip point on the floating fine top plates against the driven one
+
+.csparam vddv = {vdd}
+.param ra_cm = {vdd-0.3}
+vdda vdda 0 {vdd}
+vcm vcm_s 0 0.9
+rcm vcm_s vcm 10
+ccm vcm 0 200p
+
+* residues on the array bottoms, d apart, from the RA output resistance
+vdiff dsrc 0 0
+brap rap_s 0 v = {ra_cm} + v(dsrc)/2
+bran ran_s 0 v = {ra_cm} - v(dsrc)/2
+rrap rap_s rap 2k
+rran ran_s ran 2k
+cw_rap rap 0 15f
+cw_ran ran 0 15f
+
+* fine array controls, 0.3 ns after the clk_bit edges of a 5 ns cycle
+* Both sub-arrays open at 0, the vcm switches at 0.5, the equaliser at 1, and step 1 connects unit 1
+* of both sub-arrays at 2. The comparator then decides in the second half of cycles 2 to 4, which
+* puts its first clock 1.5 cycles after the equaliser, as in calibration and conversion.
+vsu su_s 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
+vsl sl_s 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0)
+vvsw vsw_s 0 pwl(0 {vdd} 2.8n {vdd} 2.9n 0)
+veq eq_s 0 pwl(0 {vdd} 5.3n {vdd} 5.4n 0)
+vcon con_s 0 pwl(0 0 10.3n 0 10.4n {vdd})
+rsu su_s su 100
+rsl sl_s sl 100
+rvsw vsw_s vsw 100
+req eq_s eq 100
+rcu1 con_s cu1 100
+rcl1 con_s cl1 100
+xarray rap ran topp topn vcm su sl cu1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 cl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vsw eq vdda 0 fine_array
+
+* comparator clocks
+* The driven comparator decides once, early, because its decisions do not depend on each other.
+vclkf clkf_g 0 pulse(0 {vdd} 12.8n 0.1n 0.1n 2.4n 5n)
+vclkd clkd_g 0 pulse(0 {vdd} 0.3n 0.1n 0.1n 2.4n 5n)
+vfgate fgate 0 1
+vdgate dgate 0 0
+bclkf clkf_s 0 v = v(clkf_g)*v(fgate)
+bclkd clkd_s 0 v = v(clkd_g)*v(dgate)
+rclkf clkf_s clkf 100
+rclkd clkd_s clkd 100
+
+* trim code, shared by both comparators
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 0
+vt6 t6 0 0
+vt7 t7 0 0
+vt8 t8 0 {vdd}
+
+* comparator on the floating top plates
+xfloat topp topn clkf outf t0 t1 t2 t3 t4 t5 t6 t7 t8 vdda 0 comp_fine
+cload_f outf 0 5f
+
+* comparator driven through 200 ohm
+vdp dp_s 0 0.9
+vdn dn_s 0 0.9
+rdp dp_s dinp 200
+rdn dn_s dinn 200
+cdp dinp 0 35f
+cdn dinn 0 35f
+xdriven dinp dinn clkd outd t0 t1 t2 t3 t4 t5 t6 t7 t8 vdda 0 comp_fine
+cload_d outd 0 5f
+
+.ic v(outf)=0 v(xfloat.outb)={vdd} v(outd)=0 v(xdriven.outb)={vdd}
+.options method=gear reltol=1e-4
+.control
+save topp topn outf outd
+set bad = 0
+
+* step-1 transfer from d to the top-plate difference, comparator idle
+alter vfgate dc = 0
+alter vdiff dc = 0.2
+tran 20p 12.7n
+let vd = v(topp) - v(topn)
+let vc = (v(topp) + v(topn))/2
+let k = vd[length(vd)-1]/0.2
+let cm = vc[length(vc)-1]
+set k_s = "$&k"
+echo "float_transfer = $&k"
+echo "float_top_cm_v = $&cm"
+destroy all
+alter vfgate dc = 1
+
+* trips of both comparators at mid-code and at a code that cancels about +10 mV, the floating one
+* from a majority of three decisions read 2.2 ns after each clock edge, where the controller samples
+set codes = ( 256 96 )
+set shifts = ( )
+foreach code $codes
+  let c = $code
+  foreach bit 0 1 2 3 4 5 6 7 8
+    let b = floor(c/2^$bit) - 2*floor(c/2^($bit+1))
+    let tv = b*vddv
+    alter vt$bit dc = $&tv
+  end
+
+  * driven trip
+  alter vfgate dc = 0
+  alter vdgate dc = 1
+  alter vdiff dc = 0
+  set lo_s = -40m
+  set hi_s = 40m
+  repeat 15
+    let mid = ($lo_s + $hi_s)/2
+    let vp = 0.9 + mid/2
+    let vn = 0.9 - mid/2
+    alter vdp dc = $&vp
+    alter vdn dc = $&vn
+    tran 20p 2.6n
+    let tend = time[length(time)-1]
+    let last = v(outd)[length(v(outd))-1]
+    set last_s = "$&last"
+    set tend_s = "$&tend"
+    destroy all
+    if $tend_s < 2.59n
+      set bad = 1
+    end
+    if $last_s > vddv/2
+      set hi_s = "$&mid"
+    else
+      set lo_s = "$&mid"
+    end
+  end
+  let trip_driven = ($lo_s + $hi_s)/2
+  set driven_s = "$&trip_driven"
+
+  * floating trip, input set through d, bracketed round the driven trip
+  alter vfgate dc = 1
+  alter vdgate dc = 0
+  alter vdp dc = 0.9
+  alter vdn dc = 0.9
+  let lo = trip_driven - 3m
+  let hi = trip_driven + 3m
+  set lo_s = "$&lo"
+  set hi_s = "$&hi"
+  repeat 9
+    let mid = ($lo_s + $hi_s)/2
+    let d = mid/$k_s
+    alter vdiff dc = $&d
+    tran 20p 25.1n
+    let tend = time[length(time)-1]
+    meas tran o1 find v(outf) at=15.02n
+    meas tran o2 find v(outf) at=20.02n
+    meas tran o3 find v(outf) at=25.02n
+    let votes = (o1 gt vddv/2) + (o2 gt vddv/2) + (o3 gt vddv/2)
+    set votes_s = "$&votes"
+    set tend_s = "$&tend"
+    destroy all
+    if $tend_s < 25.09n
+      set bad = 1
+    end
+    if $votes_s > 1.5
+      set hi_s = "$&mid"
+    else
+      set lo_s = "$&mid"
+    end
+  end
+  let trip_float = ($lo_s + $hi_s)/2
+  if abs(trip_float - lo) lt 20u
+    set bad = 1
+  end
+  if abs(trip_float - hi) lt 20u
+    set bad = 1
+  end
+  let shift_uv = (trip_float - $driven_s)*1e6
+  let driven_mv = $driven_s*1000
+  let float_mv = trip_float*1000
+  echo "code $code: driven $&driven_mv mV, floating $&float_mv mV, shift $&shift_uv uV"
+  if $code = 256
+    let driven_256 = driven_mv
+  end
+  set shifts = ( $shifts "$&shift_uv" )
+end
+
+* The trim cancels the comparator's own offset, so the shift at code 96 against the trim's
+* share of the trip there is what a comparator with that much offset keeps between a search on
+* floating plates and a decision on the whole array.
+let worst = 0
+foreach shift $shifts
+  if abs($shift) > worst
+    let worst = abs($shift)
+  end
+end
+let worst_mv = worst/1000
+let gain_pct = 100*$shifts[2]/1000/($driven_s*1000 - driven_256)
+if $bad = 0
+  echo "float_shift_mv = $&worst_mv"
+  echo "float_trim_gain_change_pct = $&gain_pct"
+else
+  echo "a run ended early or a trip sat on its bracket edge"
+end
+.endc
+.end

@@ -15,3 +15,7 @@ The tail is now 1 um wide, which limits the integration current, and each integr
 ## Side effect on the testbench
 
 The noise copy first ran with its clock high through every bisection transient, and each 9.5 ns transient then took about 11 s. Its clock is now raised only for the noise run.
+
+## With the 9-bit trim
+
+The trim moved to lp and ln, and the fixed load on dp and dn grew from 45 to 75 fF to keep the integration time. The estimate is now 0.098, 0.128 and 0.158 mV rms at ss_cold, tt and ff_hot (comp testbench, schematic, Sparse solver). At 85 C it is still above the 0.1 mV of the noise budget. A longer integration would cut it but would take ss_cold past the 2.1 ns decision limit (1.97 ns now), so it stays open.
