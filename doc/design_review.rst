@@ -199,8 +199,8 @@ from the runs that the README names.
        decision other than the one calibration trimmed.
      - The trip search (``benches/logic/trip_search.sv``) now times every trial exactly as
        the controller's RA trial: seven cycles of sampling, the vcm switches open at 8, the
-       equaliser at 9, connect and decide at 10. Trip points that land at the end of their
-       search window now fail the post script.
+       equaliser at 9, connect and decide at 10. A trip point at the end of its search window
+       is printed as that end, which lies beyond the row's limit, so the row fails.
      - ``cal`` at every corner and over the 20 seeds. STATUS_DR15
    * - DR16
      - high
@@ -228,7 +228,8 @@ from the runs that the README names.
        edge; the fine connection switches' settling at ss_cold and CDAC_U's droop over its
        longer hold at ff_hot were not shown; cal_post warned rather than failed at the end of
        a search range.
-     - Each is shown by a figure. cal_post now fails at the end of a window.
+     - Each is shown by a figure. cal_post no longer warns at the end of a window: it prints
+       the window's end, which fails the row.
      - Own rows ``cdac_sampling_order`` (top switch open before any input switch, at least
        50 ps) and ``cdac_reference_gap`` (at least 100 ps) on the cdac_coarse bench with the
        real bootstrap. STATUS_DR18

@@ -11,20 +11,28 @@ set trips [measure::phase_trips $records $count]
 # search windows of benches/logic/trip_search.sv, in volts
 set code_step 31.25e-6
 set lsb [expr {1.6 / 1024.0}]
+# a trip at the end of its window is printed as that end, which fails its row
+proc judged {trip low high step what} {
+  lassign [measure::window_trip $trip $low $high $step] value at_end
+  if {$at_end} {
+    puts stderr "$what lies at or beyond the end of its search window: printed as [expr {$value * 1e3}] mV"
+  }
+  return $value
+}
+
 if {$mode eq "offsets"} {
   lassign $trips before after
-  measure::inside_window $before -16e-3 16e-3 [expr {8 * $code_step}]
-  measure::inside_window $after -4e-3 4e-3 $code_step
+  set before [judged $before -16e-3 16e-3 [expr {8 * $code_step}] "the trip point with trims at mid-code"]
+  set after [judged $after -4e-3 4e-3 $code_step "the trip point after calibration"]
   puts "offset_before_mv = [format %.3f [expr {abs($before) * 1e3}]]"
   puts "offset_after_mv = [format %.3f [expr {abs($after) * 1e3}]]"
 } else {
-  set whole [lindex $trips 0]
-  measure::inside_window $whole -4e-3 4e-3 $code_step
+  set whole [judged [lindex $trips 0] -4e-3 4e-3 $code_step "the whole-array trip point"]
   set shifts {}
   set step 0
   foreach trip [lrange $trips 1 end] {
     incr step
-    measure::inside_window $trip [expr {$whole - 2e-3}] [expr {$whole + 2e-3}] $code_step
+    set trip [judged $trip [expr {$whole - 2e-3}] [expr {$whole + 2e-3}] $code_step "the step-$step trip point"]
     set shift [expr {($trip - $whole) / $lsb}]
     puts "step${step}_shift_lsb = [format %.3f $shift]"
     lappend shifts $shift

@@ -220,16 +220,23 @@ proc measure::phase_trips {records count} {
   return $trips
 }
 
-# Fails when a bisection result lies within one last step of its window's ends, where the
-# true trip point may lie outside the window.
-proc measure::inside_window {trip low high step} {
+# A bisection result within one last step of its window's ends may lie anywhere beyond that
+# end, so it is returned as the end itself, {edge 1}; a result inside comes back as {trip 0}.
+# Each window is wider than its row's limit, so a result at an end fails the row.
+proc measure::window_trip {trip low high step} {
   if {$high <= $low || $step <= 0.0} {
     error "bad window $low .. $high (step $step)"
   }
-  if {$trip <= $low + $step || $trip >= $high - $step} {
-    error "trip point $trip lies at the end of its search window $low .. $high"
+  if {![string is double -strict $trip]} {
+    error "trip point '$trip' is not numeric"
   }
-  return $trip
+  if {$trip <= $low + $step} {
+    return [list $low 1]
+  }
+  if {$trip >= $high - $step} {
+    return [list $high 1]
+  }
+  return [list $trip 0]
 }
 
 # Fine thresholds of the interp bench as the comparator's decisions see them. Each record is

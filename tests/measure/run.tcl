@@ -192,12 +192,13 @@ fails {measure::phase_trips {{2 1.1e-6 0.001} {1 1.5e-6 0.002}} 2} "reports swap
 fails {measure::phase_trips {{1 1.1e-6 x} {2 1.5e-6 0.0}} 2} "a garbled trip"
 fails {measure::phase_trips {{1 0.001} {2 0.0}} 2} "records without their times"
 
-# search windows: a result within one step of either end fails, inside passes
-check [near [measure::inside_window 3.9e-3 -4e-3 4e-3 31.25e-6] 3.9e-3 1e-12] "a trip inside its window"
-check [near [measure::inside_window -3.9e-3 -4e-3 4e-3 31.25e-6] -3.9e-3 1e-12] "a negative trip inside its window"
-fails {measure::inside_window 3.984e-3 -4e-3 4e-3 31.25e-6} "a trip at the top of its window"
-fails {measure::inside_window -3.984e-3 -4e-3 4e-3 31.25e-6} "a trip at the bottom of its window"
-fails {measure::inside_window 0.0 4e-3 -4e-3 31.25e-6} "a window given high to low"
+# search windows: a result within one step of either end comes back as that end, flagged
+check [expr {[measure::window_trip 3.9e-3 -4e-3 4e-3 31.25e-6] eq {3.9e-3 0}}] "a trip inside its window"
+check [expr {[measure::window_trip -3.9e-3 -4e-3 4e-3 31.25e-6] eq {-3.9e-3 0}}] "a negative trip inside its window"
+check [expr {[measure::window_trip 3.984e-3 -4e-3 4e-3 31.25e-6] eq {4e-3 1}}] "a trip at the top of its window reads as the top"
+check [expr {[measure::window_trip -3.984e-3 -4e-3 4e-3 31.25e-6] eq {-4e-3 1}}] "a trip at the bottom of its window reads as the bottom"
+fails {measure::window_trip 0.0 4e-3 -4e-3 31.25e-6} "a window given high to low"
+fails {measure::window_trip x -4e-3 4e-3 31.25e-6} "a garbled trip"
 
 # numeric records of a fixed width
 set records [measure::read_records [file join $case_dir levels_two_fields.txt] 2]

@@ -42,9 +42,11 @@ code (0 to 63), so an input beyond full scale reads 0 or 1023.
 | 26 | | code registered, done rises |
 
 A rising en (or the end of any low pulse on en, however short) starts a calibration. The
-controller waits 20 cycles for the bias, trims the fine comparator with its inputs shorted
-(6 trials of three votes), then trims the RA with its inputs at vcm (5 trials and one
-rounding decision at half a step). cal_valid rises 123 cycles after the synchronised enable,
+controller waits 20 cycles for the bias, trims the fine comparator on floating top plates
+with the spacing of fine step 1 (9 trials of three votes: the vcm switches open, the equaliser
+half a cycle later, the votes from 1.5 cycles after it), then trims the RA with its inputs at
+vcm (5 trials and one rounding decision at half a step). cal_valid rises 144 cycles after the
+synchronised enable,
 and conversions start at the next clk_s edge. The bootstraps hold (their capacitors charge)
 in reset and during calibration, and track the input from the end of calibration on, so the
 first clk_s edge should come at least 15 ns after cal_valid rises.
@@ -62,7 +64,7 @@ array through its open sampling switches.
 | comp_coarse | `circuits/comp_coarse.sp` | StrongARM with NOR latch |
 | bias | `circuits/bias.sp` | 10 uA input, nMOS and pMOS bias diodes, power-down |
 | ra | `circuits/ra.sp` | degenerated nMOS pair, split mirrored tail, rppd loads, pMOS bleed, 5-bit trim, output short |
-| fine_array | `circuits/fine_array.sp` | CDAC_U and CDAC_L a side as 16 step banks of 8 fF units, sampling and connection switches, vcm switches, equaliser |
-| comp_fine | `circuits/comp_fine.sp` | StrongARM with 6-bit capacitive trim and NOR latch |
+| fine_array | `circuits/fine_array.sp`, `layout/fine_array.tcl` | CDAC_U and CDAC_L a side as 16 step banks of 8 fF units, sampling and connection switches, vcm switches, equaliser; drawn in Magic |
+| comp_fine | `circuits/comp_fine.sp` | StrongARM with a 9-bit capacitive trim on its latch nodes, kickback neutralised by a half-width copy of the pair, NOR latch |
 | adc_core | `circuits/adc_core.sp` | joins the blocks, with estimated wire loads |
 | sar_ctrl | `rtl/sar_ctrl.sv`, `rtl/fine_sar_rule.sv` | sequencer, calibration, correction |
