@@ -36,19 +36,19 @@ the schematic, unless it says otherwise.
      - Coarse units of 50 fF (two 25 fF halves). RA source degeneration near gm Rs = 1
        holds the bend to 0.1 LSB at every corner.
      - Model DNL over 20 seeds and the ideal-capacitor model test: not built yet (pending).
-       ``ra`` gives the gain ratios that set the bend: 0.956 (tt), 0.975 (ss_cold) and
-       0.926 (ff_hot) at 75 mV, below the 0.97 that the bend budget assumed at tt and
-       ff_hot. ``interp`` shows the thresholds that result: 0.112 LSB (tt) and 0.056 LSB
-       (ss_cold); the ff_hot run stopped early (pending).
+       ``ra`` gives the gain ratios that set the bend: 0.920 (tt), 0.904 (ss_cold) and
+       0.921 (ff_hot) at 75 mV, below the 0.97 that the bend budget assumed, since the RA
+       was changed for headroom at 1.08 V and 85 C (DR11). ``interp`` misses at the step-2
+       thresholds 16 and 48, where the bend peaks (see DR13, pending).
    * - DR3
      - medium
      - At ss_cold, with 0.38 V across the loads, the pair left saturation at a 2L residue,
        and with worst-case rppd and MIM the RA time constant was 3.0 ns against 2.7 ns.
      - pMOS sources carry about 40% of the pair current, so the loads drop under 0.3 V.
        The residue phases are 25 and 22.5 ns and the tail is about 210 uA.
-     - ``ra`` at every corner: pair margin 130, 82 and 172 mV (tt, ss_cold, ff_hot) against
-       50 mV, settling error 0.017, 0.109 and 0.005 mV against 0.16 mV, time constant
-       3.16 ns at ss_cold: met.
+     - ``ra`` at every corner: pair margin 253.6, 214.0 and 294.3 mV (tt, ss_cold, ff_hot)
+       against 50 mV, settling error 0.033, 0.125 and 0.056 mV against 0.16 mV, time constant
+       3.09 ns at ss_cold: met.
    * - DR4
      - medium
      - Fixed charge on the fine top plates is calibrated with 126 units connected but
@@ -59,7 +59,8 @@ the schematic, unless it says otherwise.
        fine comparator has its own 6-bit trim, searched first with three votes a trial.
      - ``cal_steps`` bisects the whole-array trip point and the trip points with only the
        step-1 and step-2 groups connected (own row ``cal_step_shift``, 0.1 LSB): 0.68 LSB
-       at tt, 0.38 at ss_cold and 0.10 at ff_hot, missed (pending).
+       at tt with the 6-bit comparator trim. See DR16 for the 9-bit trim and all six steps:
+       met.
    * - DR5
      - high
      - The fine half of a conversion waited for the next clk_s, so a lone or last sample
@@ -97,10 +98,9 @@ the schematic, unless it says otherwise.
        sampled at the code and CDAC_L one step above, which decides at half a step. The
        trim current comes from the tail. Reach at least 14 mV at every corner.
      - ``tb_ctrl`` checks the rounded RA code against an ideal front end: passes. ``cal``
-       gives 0.11 to 0.33 mV after calibration at the three corners, but up to 1.953 mV over
-       the 20 seeds, 6 of them above 1.5 mV (pending; the search ends within half a step
-       in Icarus, so the transistor decisions differ). Runs with added offsets from 0.05
-       to 0.95 mV are not built yet (pending).
+       gives 0.016 mV after calibration at the three corners and at most 0.578 mV over the
+       20 seeds, now that its bisection decides with the calibration's timing (DR15): met.
+       Runs with added offsets from 0.05 to 0.95 mV are not built yet (pending).
    * - DR9
      - medium
      - At ff_hot with the input at 1.0 V the boosted gate reached 2.2 V, and at turn-off the
@@ -115,8 +115,9 @@ the schematic, unless it says otherwise.
      - At 10 to 20 CPU seconds a sample period, slow-ramp trip points made the cal bench
        alone take 22 to 44 minutes on 8 cores.
      - Trip points by bisection inside one run. Slow ramps only as make targets.
-     - CI prints the seconds of every bench run, and the README records them. The whole
-       run took 67 minutes on 8 cores, over the 30 minutes aimed at (pending).
+     - CI prints the seconds of every bench run, and the README records them. The runs add up
+       to about 6.8 hours and the whole run to over an hour on 8 cores, against 4 hours and 30
+       minutes (pending).
 
 A second reading of the plan and the specification raised two more cases.
 
@@ -135,12 +136,12 @@ A second reading of the plan and the specification raised two more cases.
        0.9 V a hot, fast pair at 1.08 V is worse, because Vth falls about 0.1 V from -40 C
        to 85 C. No corner runs at 1.08 V and 85 C, so every row can pass while the pair
        compresses there.
-     - None yet. A fix needs a smaller load drop, a larger pMOS share or a lower gain, and
-       is to be settled before layout.
+     - The pair is now 12 um wide, so its gm/Id is near 12 and its sources sit lower, with
+       2 Rs of about 270 ohm, 4.3 kohm loads and a larger pMOS share. The price is more
+       compression at 75 mV (DR2).
      - Own row ``ra_margin_hot_low`` runs the ra bench at 1.08 V and 85 C with each
-       corner's devices. It is missed (ra bench, schematic): -17.7 mV (tt devices),
-       -36.0 mV (ff) and +4.0 mV (ss) against 50 mV. Listed in the pending list; interp at
-       that point is not run.
+       corner's devices: 94.5 mV (tt devices), 127.1 mV (ss) and 64.9 mV (ff) against 50 mV:
+       met. With ff devices and wcs passives it is -0.5 mV (``make crossed``, pending).
    * - DR12
      - medium
      - The RA output moves while the fine top plates float: from the lower residue to zero
@@ -154,9 +155,9 @@ A second reading of the plan and the specification raised two more cases.
      - ``tb_ctrl`` checks that the short comes after CDAC_L opens and before the
        equaliser opens, lasts until step 6 is decided, and never overlaps sampling: passes.
        ``ra`` at ss_cold with the switch in place: tau 3.16 ns against 3.2 ns. The interp
-       bench converts back to back, so the next sample's coarse search overlaps every
-       conversion's steps 4 to 6, and its thresholds are within 0.112 LSB at tt. It does not
-       yet follow each conversion with full-scale samples of both signs (pending).
+       bench converts back to back, so the next sample's front end overlaps every
+       conversion's steps 4 to 6. It does not yet follow each conversion with full-scale
+       samples of both signs (pending).
 
 The review of the first circuit raised six more cases. The figures in the status column come
 from the runs that the README names.
@@ -183,7 +184,7 @@ from the runs that the README names.
        the run when a decision leaves the path by 0.5 LSB or more.
      - ``interp`` at every corner (reduced bench: bias, RA, fine array and both comparators,
        the coarse side as its top-plate capacitance with the TEM and AUX halves on reference
-       switches). STATUS_DR13
+       switches). Missed (pending): at tt a conversion at 15.5 LSB decided high on threshold 16, so that step-2 threshold lies more than 0.5 LSB low and the run fails its path check; ff_hot gives 0.954 LSB at threshold 48; the ss_cold run does not end within 40 minutes. cal_step_shift shows the comparator's trip within 0.08 LSB at every step with equal residues, so the step-2 errors come with unequal residues, where the RA's compression bends the thresholds.
    * - DR14
      - low
      - The RA trim search starts while nbias still charges from the 10 uA pin.
@@ -191,7 +192,7 @@ from the runs that the README names.
        nbias from about 650 to about 400 um2. The first RA trial now comes 65 bit cycles after
        the bias wait, because the comparator search takes 45.
      - Own row ``ra_startup``: the RA offset at trim code 31, 280 ns after enable, against its
-       settled value, at most 0.05 mV. STATUS_DR14
+       settled value, at most 0.05 mV. 0.0004, 0.0014 and 0.0018 mV (tt, ss_cold, ff_hot): met.
    * - DR15
      - medium
      - The cal bench's trip search opened the bottom and vcm switches on one edge and sampled
@@ -201,7 +202,7 @@ from the runs that the README names.
        the controller's RA trial: seven cycles of sampling, the vcm switches open at 8, the
        equaliser at 9, connect and decide at 10. A trip point at the end of its search window
        is printed as that end, which lies beyond the row's limit, so the row fails.
-     - ``cal`` at every corner and over the 20 seeds. STATUS_DR15
+     - ``cal`` at every corner and over the 20 seeds. After calibration 0.016 mV at the three corners and at most 0.578 mV over the 20 seeds (it was 1.953 mV): met.
    * - DR16
      - high
      - The fine comparator's trim step was 0.43 to 0.98 mV, so its search left up to half a
@@ -214,13 +215,13 @@ from the runs that the README names.
        it. Calibration now takes 7.28 sample periods.
      - ``cal_steps``: the trip point deciding at each of the six steps against the whole
        array (own row ``cal_step_shift``, 0.1 LSB), every corner, each trial with the RA
-       trial's timing and the earlier steps connected one a cycle. STATUS_DR16
+       trial's timing and the earlier steps connected one a cycle. 0.04, 0.02 and 0.08 LSB (tt, ss_cold, ff_hot; it was 0.68, 0.38 and 0.10): met. The comparator's trip on floating against driven plates (own row ``comp_float_shift``, 0.5 mV) is missed at tt and ff_hot, 0.685 and 1.670 mV at trim code 96, where the trim cancels 9 to 15 mV (pending).
    * - DR17
      - medium
      - ra_settling stepped only to +L.
      - The ra bench steps 2L from the opposite residue to +-1.5L and +-2L into one fine
        sub-array with its real switch bank (the fine_array subcircuit).
-     - Own row ``ra_settling`` at every corner. STATUS_DR17
+     - Own row ``ra_settling`` at every corner. 0.033, 0.125 and 0.056 mV (tt, ss_cold, ff_hot) against 0.16 mV: met.
    * - DR18
      - low
      - The coarse top switch and the bootstrap's hold race on one edge; the fine comparator's
@@ -232,4 +233,4 @@ from the runs that the README names.
        the window's end, which fails the row.
      - Own rows ``cdac_sampling_order`` (top switch open before any input switch, at least
        50 ps) and ``cdac_reference_gap`` (at least 100 ps) on the cdac_coarse bench with the
-       real bootstrap. STATUS_DR18
+       real bootstrap. 113.8, 177.3 and 87.0 ps, and 326, 634 and 193 ps: met. The fine comparator is valid 1.97 ns after its clock at ss_cold with 0.1 mV (own row ``comp_valid_ns``, 2.1 ns): met. The fine array's worst step settling at ss_cold is 0.015 LSB (fine_array bench, extracted). CDAC_U's droop over its longer hold at ff_hot is not shown yet (pending).

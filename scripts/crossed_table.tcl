@@ -13,6 +13,9 @@ puts "Each block's shortest bench, run once at the crossings of process, supply 
 puts "that the locked corners leave out, and with the passives crossed against the transistors"
 puts "(`make crossed`, schematic). A run that gave no figure is listed with the reason signoff"
 puts "printed. This file is written by scripts/crossed_table.tcl; do not edit it by hand."
+set benches [lsort -unique [lmap log $logs {lindex [split [file tail $log] .] 0}]]
+puts ""
+puts "Benches in this table: [join $benches {, }]."
 puts ""
 puts "| Bench | Corner | Row | Figure | Status |"
 puts "|---|---|---|---|---|"

@@ -27,9 +27,9 @@ make sine
 make test
 ```
 
-The first line builds the controller for ngspice and converts a
-32-point -1 dBFS sine at the typical corner with every analog block on transistors. It prints
-the calibration time, the SNDR and the analog power, and leaves the 32 codes in
+The first line builds the controller for ngspice and converts a 32-point -1 dBFS sine at the
+typical corner with every analog block on transistors. It prints the calibration time, the
+SNDR and the analog power, and leaves the 32 codes in
 `build/signoff/adc.sim.adc_sine/spec/adc_sine/tt/codes.txt`. It takes about 40 minutes of one
 core. The second line runs the self-checking RTL tests (Icarus) and the tests of the
 measurement scripts, and ends with `N passed, N failed` lines.
@@ -46,7 +46,63 @@ transistors, and writes `doc/crossed_corners.md`. It is not part of CI.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-20 (the CI run:
+`signoff run signoff/adc.toml` and `signoff run signoff/fine_array.toml`). In signoff/adc.toml
+every block is simulated from its schematic. The fine array is drawn, but the whole-ADC and
+reduced benches still simulate its schematic, with the drawn array's extra top-plate load
+(39 fF a side) added at the level above, because its extracted netlist makes them 2.2 times
+slower. Only the fine_array configuration's row comes from the extracted layout. Mismatch rows
+use signoff's 20 fixed seeds at tt. No figure comes from the model, which is not built yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine) | at least 56 dB | 56.98 dB | | | met |
+| analog_power (adc_sine) | at most 0.6 mW | 0.384 mW | | | met |
+| dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.645 | 0.616 | 0.478 | met |
+| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | INTERP_TT | INTERP_SS | INTERP_FF | missed |
+| offset_before_cal (cal) | at most 12 mV | 0.125 mV | 0.125 mV | 0.125 mV | met |
+| offset_before_cal, worst of 20 seeds (cal) | at most 12 mV | 8.375 mV | | | met |
+| offset_after_cal (cal) | at most 1.5 mV | 0.016 mV | 0.016 mV | 0.016 mV | met |
+| offset_after_cal, worst of 20 seeds (cal) | at most 1.5 mV | 0.578 mV | | | met |
+| cal_time (cal) | at most 8 periods | 7.28 | 7.28 | 7.28 | met |
+| ra_gain_50mv (ra) | at least 0.8 | 0.971 | 0.965 | 0.972 | met |
+| ra_gain_75mv (ra) | at least 0.6 | 0.920 | 0.904 | 0.921 | met |
+| sndr, dnl, missing_codes, model_agreement | | | | | model not built |
+| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built |
+
+The trip points of the cal bench are bisected to 31.25 uV after calibration and to 0.25 mV
+with the trims at mid-code, so the corners without mismatch read 0.016 and 0.125 mV, half a
+last step.
+
+The project's own rows:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| ra_margin: pair Vds - Vdsat over +-2L (ra) | at least 50 mV | 253.6 | 214.0 | 294.3 | met |
+| ra_margin_hot_low: the same at 1.08 V, 85 C (ra) | at least 50 mV | 94.5 | 127.1 | 64.9 | met |
+| ra_settling: error 22.5 ns after 2L steps to +-1.5L and +-2L (ra) | at most 0.16 mV | 0.033 | 0.125 | 0.056 | met |
+| ra_trim_reach (ra) | at least 14 mV | 17.18 | 16.44 | 17.17 | met |
+| ra_startup: offset 280 ns after enable against settled (ra) | at most 0.05 mV | 0.0004 | 0.0014 | 0.0018 | met |
+| cal_step_shift: trip point at each fine step against the whole array (cal_steps) | at most 0.1 LSB | 0.04 | 0.02 | 0.08 | met |
+| bootstrap_stress: largest device voltage (bootstrap) | at most 1.5 V | 1.360 | 1.258 | 1.449 | met |
+| bootstrap_stress_cold_high: the same at 1.32 V, -40 C (bootstrap) | at most 1.5 V | 1.505 | 1.509 | 1.497 | missed at tt and ss |
+| cdac_sampling_order: top switch open before the input switches (cdac_coarse) | at least 50 ps | 113.8 | 177.3 | 87.0 | met |
+| cdac_reference_gap: input switches open before a reference closes (cdac_coarse) | at least 100 ps | 326.4 | 634.0 | 192.6 | met |
+| comp_trim_step: largest fine comparator trim step (comp) | at most 0.12 mV | 0.085 | 0.068 | 0.105 | met |
+| comp_trim_monotonic: smallest step (comp) | at least 0.01 mV | 0.053 | 0.035 | 0.073 | met |
+| comp_trim_reach (comp) | at least 14 mV | 19.73 | 14.80 | 24.67 | met |
+| comp_valid_ns: clock to valid with 0.1 mV (comp) | at most 2.1 ns | 1.22 | 1.97 | 0.96 | met |
+| comp_offset_sigma, 20 seeds (comp_fine_offset) | at most 3.5 mV | 5.17 | | | missed |
+| comp_float_shift: floating minus driven trip (comp_fine_float) | at most 0.5 mV | 0.685 | 0.451 | 1.670 | missed at tt and ff_hot |
+| step1_attenuation of the drawn array (fine_array, extracted array, schematic comparator) | at least 0.12 | 0.154 | 0.147 | 0.162 | met, but open until the comparator is drawn |
+
+The main figure dropped from 59.39 dB in the run before to 56.98 dB. The RA now trades some
+linearity for headroom at 1.08 V and 85 C (its gain at 75 mV fell from 0.956 to 0.920 of its
+zero-input value at tt), which bends the interpolated thresholds near t = 1/4 and 3/4 and
+shows in interp at the step-2 thresholds 16 and 48.
+
+Everything that is not met or not built is listed in `signoff/pending` with its reason. Each
+crossed-corner figure is in `doc/crossed_corners.md`.
 
 ## The drawn fine array
 
@@ -55,11 +111,39 @@ RESULTS_TABLE
 The interpolating array is drawn by `layout/fine_array.tcl` in Magic: both sub-arrays
 (CDAC_U and CDAC_L, 63 units of 8 fF on each side) interleaved in seven modules about a common
 centre, a ring of dummy units on vss, and every unit with its own sampling switch and link, so
-each group's bottom wiring scales with its units. LAYOUT_FIGURES
+each group's bottom wiring scales with its units. It passes the kit's DRC with no error and matches
+its schematic in LVS. Signoff gives an area of 18052 um2 and 1318 fF of wiring capacitance
+(extracted, the CI run), and each top plate carries 82 to 93 fF besides the two units that
+step 1 connects (fine_array bench, extracted). The picture is drawn from the GDS by
+`layout/plot_fine_array.py`.
 
 ## CPU time
 
-CPU_TABLE
+Each run is one ngspice thread. The seconds below are the wall time of each run in the CI run,
+from its deck being written to its log being closed, with up to eight runs sharing the eight
+cores; ngspice's own CPU report is silent in these runs (see `doc/simulation_notes.md`). One
+100 ns sample period costs about 55 s of the whole core and 13 to 24 s of the reduced benches
+(bias, RA, fine stage and comparators only).
+
+| Bench | Runs | Longest run, s | All runs, s |
+|---|---|---|---|
+| interp (7.1 us, reduced) | 3 | 3198 (ss_cold, stopped by hand at 53 minutes) | 6705 |
+| cal (1.7 us, reduced; 3 corners and 20 seeds) | 23 | 291 | 6011 |
+| adc_dc (1.6 us, whole ADC) | 3 | 1075 | 3044 |
+| adc_sine (4.1 us, whole ADC) | 1 | 2525 | 2525 |
+| cal_steps (4.35 us, reduced) | 3 | 806 | 2371 |
+| comp | 3 | 523 | 1424 |
+| comp_fine_float | 3 | 377 | 1102 |
+| ra | 6 | 78 | 447 |
+| bootstrap | 6 | 79 | 432 |
+| comp_fine_offset | 20 | 15 | 242 |
+| cdac_coarse | 3 | 51 | 143 |
+
+The runs add up to 24447 s, about 6.8 hours, against the 4 hours aimed at, and interp at
+ss_cold and adc_sine each run longer than the 30 minutes allowed for one run. The interp bench
+now stops at 40 minutes, so its ss_cold run ends as a time-out (listed in `signoff/pending`).
+The planted faults rerun cal at the three corners, and the fine_array configuration adds its
+DRC, LVS, extraction and three runs of its bench. `.ci/run` prints these figures for every run.
 
 ## Layout of the project
 

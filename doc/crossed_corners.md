@@ -5,6 +5,8 @@ that the locked corners leave out, and with the passives crossed against the tra
 (`make crossed`, schematic). A run that gave no figure is listed with the reason signoff
 printed. This file is written by scripts/crossed_table.tcl; do not edit it by hand.
 
+Benches in this table: bootstrap, cdac_coarse, ra.
+
 | Bench | Corner | Row | Figure | Status |
 |---|---|---|---|---|
 | bootstrap | ff_cold_high | bootstrap_stress | 1.4969 V (at most 1.5) | met |
