@@ -10,13 +10,21 @@ Benches in this table: bootstrap, cdac_coarse, ra.
 | Bench | Corner | Row | Figure | Status |
 |---|---|---|---|---|
 | bootstrap | ff_cold_high | bootstrap_stress | 1.4969 V (at most 1.5) | met |
+| bootstrap | ff_cold_high | bootstrap_stress_cold_high | 1.4969 V (at most 1.5) at ff_cold_high temp=-40 vdd=1.32 | met |
 | bootstrap | ff_cold_low | bootstrap_stress | 1.24433 V (at most 1.5) | met |
+| bootstrap | ff_cold_low | bootstrap_stress_cold_high | 1.4969 V (at most 1.5) at ff_cold_low temp=-40 vdd=1.32 | met |
 | bootstrap | ff_hot_low | bootstrap_stress | 1.20134 V (at most 1.5) | met |
+| bootstrap | ff_hot_low | bootstrap_stress_cold_high | 1.4969 V (at most 1.5) at ff_hot_low temp=-40 vdd=1.32 | met |
 | bootstrap | ff_hot_wcs | bootstrap_stress | 1.44568 V (at most 1.5) | met |
+| bootstrap | ff_hot_wcs | bootstrap_stress_cold_high | 1.49359 V (at most 1.5) at ff_hot_wcs temp=-40 vdd=1.32 | met |
 | bootstrap | ss_cold_bcs | bootstrap_stress | 1.26055 V (at most 1.5) | met |
+| bootstrap | ss_cold_bcs | bootstrap_stress_cold_high | 1.51143 V (at most 1.5) at ss_cold_bcs temp=-40 vdd=1.32 | missed |
 | bootstrap | ss_cold_high | bootstrap_stress | 1.50937 V (at most 1.5) | missed |
+| bootstrap | ss_cold_high | bootstrap_stress_cold_high | 1.50937 V (at most 1.5) at ss_cold_high temp=-40 vdd=1.32 | missed |
 | bootstrap | ss_hot_high | bootstrap_stress | 1.47553 V (at most 1.5) | met |
+| bootstrap | ss_hot_high | bootstrap_stress_cold_high | 1.50937 V (at most 1.5) at ss_hot_high temp=-40 vdd=1.32 | missed |
 | bootstrap | ss_hot_low | bootstrap_stress | 1.22563 V (at most 1.5) | met |
+| bootstrap | ss_hot_low | bootstrap_stress_cold_high | 1.50937 V (at most 1.5) at ss_hot_low temp=-40 vdd=1.32 | missed |
 | cdac_coarse | ff_cold_high | cdac_sampling_order | 85.2 ps (at least 50) | met |
 | cdac_coarse | ff_cold_high | cdac_reference_gap | 179.2 ps (at least 100) | met |
 | cdac_coarse | ff_cold_low | cdac_sampling_order | 100.25 ps (at least 50) | met |
@@ -39,14 +47,14 @@ Benches in this table: bootstrap, cdac_coarse, ra.
 | ra | ff_cold_high | ra_margin_hot_low | 64.8936 mV (at least 50) at ff_cold_high temp=85 vdd=1.08 | met |
 | ra | ff_cold_high | ra_settling | 0.0694247 mV (at most 0.16) | met |
 | ra | ff_cold_high | ra_trim_reach | 16.1171 mV (at least 14) | met |
-| ra | ff_cold_high | ra_startup | startup_offset_error_mv is 3.4357e-05 against at most 0.05 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["startup_offset_error_mv"] | not measured |
+| ra | ff_cold_high | ra_startup | 3.43567e-05 mV (at most 0.05) | met |
 | ra | ff_cold_low | ra_gain_50mv | 0.967068 (at least 0.8) | met |
 | ra | ff_cold_low | ra_gain_75mv | 0.911843 (at least 0.6) | met |
 | ra | ff_cold_low | ra_margin | 151.519 mV (at least 50) | met |
 | ra | ff_cold_low | ra_margin_hot_low | 64.8936 mV (at least 50) at ff_cold_low temp=85 vdd=1.08 | met |
 | ra | ff_cold_low | ra_settling | 0.0439827 mV (at most 0.16) | met |
 | ra | ff_cold_low | ra_trim_reach | 16.1297 mV (at least 14) | met |
-| ra | ff_cold_low | ra_startup | startup_offset_error_mv is 8.0798e-05 against at most 0.05 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["startup_offset_error_mv"] | not measured |
+| ra | ff_cold_low | ra_startup | 8.07981e-05 mV (at most 0.05) | met |
 | ra | ff_hot_low | ra_gain_50mv | 0.972428 (at least 0.8) | met |
 | ra | ff_hot_low | ra_gain_75mv | 0.927978 (at least 0.6) | met |
 | ra | ff_hot_low | ra_margin | 64.8936 mV (at least 50) | met |
@@ -67,14 +75,14 @@ Benches in this table: bootstrap, cdac_coarse, ra.
 | ra | ss_cold_bcs | ra_margin_hot_low | 194.073 mV (at least 50) at ss_cold_bcs temp=85 vdd=1.08 | met |
 | ra | ss_cold_bcs | ra_settling | 0.0994838 mV (at most 0.16) | met |
 | ra | ss_cold_bcs | ra_trim_reach | 14.2026 mV (at least 14) | met |
-| ra | ss_cold_bcs | ra_startup | startup_offset_error_mv is 0.0012049 against at most 0.05 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["startup_offset_error_mv"] | not measured |
+| ra | ss_cold_bcs | ra_startup | 0.00120494 mV (at most 0.05) | met |
 | ra | ss_cold_high | ra_gain_50mv | 0.956917 (at least 0.8) | met |
 | ra | ss_cold_high | ra_gain_75mv | 0.867987 (at least 0.6) | met |
 | ra | ss_cold_high | ra_margin | 455.638 mV (at least 50) | met |
 | ra | ss_cold_high | ra_margin_hot_low | 127.078 mV (at least 50) at ss_cold_high temp=85 vdd=1.08 | met |
 | ra | ss_cold_high | ra_settling | 0.0742155 mV (at most 0.16) | met |
 | ra | ss_cold_high | ra_trim_reach | 16.4727 mV (at least 14) | met |
-| ra | ss_cold_high | ra_startup | startup_offset_error_mv is 5.7368e-05 against at most 0.05 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["startup_offset_error_mv"] | not measured |
+| ra | ss_cold_high | ra_startup | 5.73677e-05 mV (at most 0.05) | met |
 | ra | ss_hot_high | ra_gain_50mv | 0.97223 (at least 0.8) | met |
 | ra | ss_hot_high | ra_gain_75mv | 0.919771 (at least 0.6) | met |
 | ra | ss_hot_high | ra_margin | 359.766 mV (at least 50) | met |
