@@ -59,7 +59,7 @@ use signoff's 20 fixed seeds at tt. No figure comes from the model, which is not
 | main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine) | at least 56 dB | 56.98 dB | | | met |
 | analog_power (adc_sine) | at most 0.6 mW | 0.384 mW | | | met |
 | dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.645 | 0.616 | 0.478 | met |
-| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | INTERP_TT | INTERP_SS | INTERP_FF | missed |
+| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | no figure: threshold 16 lies over 0.5 LSB low | no figure: the run was stopped at 53 minutes | 0.954 (threshold 48) | missed |
 | offset_before_cal (cal) | at most 12 mV | 0.125 mV | 0.125 mV | 0.125 mV | met |
 | offset_before_cal, worst of 20 seeds (cal) | at most 12 mV | 8.375 mV | | | met |
 | offset_after_cal (cal) | at most 1.5 mV | 0.016 mV | 0.016 mV | 0.016 mV | met |
