@@ -42,7 +42,8 @@ with its reason. `.ci/run` does all of this on a clean clone.
 
 `make crossed` runs each block's shortest bench once at the crossings of process, supply and
 temperature that the locked corners leave out, and with the passives crossed against the
-transistors, and writes `doc/crossed_corners.md`. It is not part of CI.
+transistors, and writes `doc/crossed_corners.md` (ra, bootstrap, cdac_coarse and comp so far). It is
+not part of CI.
 
 ## Results
 

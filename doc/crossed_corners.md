@@ -5,7 +5,7 @@ that the locked corners leave out, and with the passives crossed against the tra
 (`make crossed`, schematic). A run that gave no figure is listed with the reason signoff
 printed. This file is written by scripts/crossed_table.tcl; do not edit it by hand.
 
-Benches in this table: bootstrap, cdac_coarse, ra.
+Benches in this table: bootstrap, cdac_coarse, comp, ra.
 
 | Bench | Corner | Row | Figure | Status |
 |---|---|---|---|---|
@@ -41,6 +41,38 @@ Benches in this table: bootstrap, cdac_coarse, ra.
 | cdac_coarse | ss_hot_high | cdac_reference_gap | 376.3 ps (at least 100) | met |
 | cdac_coarse | ss_hot_low | cdac_sampling_order | 154.02 ps (at least 50) | met |
 | cdac_coarse | ss_hot_low | cdac_reference_gap | 628.41 ps (at least 100) | met |
+| comp | ff_cold_high | comp_trim_step | 0.0808 mV (at most 0.12) | met |
+| comp | ff_cold_high | comp_trim_monotonic | 0.05264 mV (at least 0.01) | met |
+| comp | ff_cold_high | comp_trim_reach | 18.5453 mV (at least 14) | met |
+| comp | ff_cold_high | comp_valid_ns | 0.87856 ns (at most 2.1) | met |
+| comp | ff_cold_low | comp_trim_step | 0.096 mV (at most 0.12) | met |
+| comp | ff_cold_low | comp_trim_monotonic | 0.06467 mV (at least 0.01) | met |
+| comp | ff_cold_low | comp_trim_reach | 21.2928 mV (at least 14) | met |
+| comp | ff_cold_low | comp_valid_ns | 1.27576 ns (at most 2.1) | met |
+| comp | ff_hot_low | comp_trim_step | 0.1244 mV (at most 0.12) | missed |
+| comp | ff_hot_low | comp_trim_monotonic | 0.09162 mV (at least 0.01) | met |
+| comp | ff_hot_low | comp_trim_reach | 28.7533 mV (at least 14) | met |
+| comp | ff_hot_low | comp_valid_ns | 1.28081 ns (at most 2.1) | met |
+| comp | ff_hot_wcs | comp_trim_step | 0.1046 mV (at most 0.12) | met |
+| comp | ff_hot_wcs | comp_trim_monotonic | 0.0725 mV (at least 0.01) | met |
+| comp | ff_hot_wcs | comp_trim_reach | 24.6747 mV (at least 14) | met |
+| comp | ff_hot_wcs | comp_valid_ns | 0.960436 ns (at most 2.1) | met |
+| comp | ss_cold_bcs | comp_trim_step | 0.0683 mV (at most 0.12) | met |
+| comp | ss_cold_bcs | comp_trim_monotonic | 0.035023 mV (at least 0.01) | met |
+| comp | ss_cold_bcs | comp_trim_reach | 14.8009 mV (at least 14) | met |
+| comp | ss_cold_bcs | comp_valid_ns | 1.97066 ns (at most 2.1) | met |
+| comp | ss_cold_high | comp_trim_step | 0.0612 mV (at most 0.12) | met |
+| comp | ss_cold_high | comp_trim_monotonic | 0.032116 mV (at least 0.01) | met |
+| comp | ss_cold_high | comp_trim_reach | 14.1671 mV (at least 14) | met |
+| comp | ss_cold_high | comp_valid_ns | 1.19359 ns (at most 2.1) | met |
+| comp | ss_hot_high | comp_trim_step | 0.08214 mV (at most 0.12) | met |
+| comp | ss_hot_high | comp_trim_monotonic | 0.04546 mV (at least 0.01) | met |
+| comp | ss_hot_high | comp_trim_reach | 19.4206 mV (at least 14) | met |
+| comp | ss_hot_high | comp_valid_ns | 1.27311 ns (at most 2.1) | met |
+| comp | ss_hot_low | comp_trim_step | 0.0937 mV (at most 0.12) | met |
+| comp | ss_hot_low | comp_trim_monotonic | 0.05389 mV (at least 0.01) | met |
+| comp | ss_hot_low | comp_trim_reach | 21.2186 mV (at least 14) | met |
+| comp | ss_hot_low | comp_valid_ns | 1.81147 ns (at most 2.1) | met |
 | ra | ff_cold_high | ra_gain_50mv | 0.9615 (at least 0.8) | met |
 | ra | ff_cold_high | ra_gain_75mv | 0.887109 (at least 0.6) | met |
 | ra | ff_cold_high | ra_margin | 390.182 mV (at least 50) | met |
