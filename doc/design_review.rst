@@ -209,7 +209,8 @@ from the runs that the README names.
        step, and the RA trim, searched with the whole array, cancels that residual only at
        the whole array's sensitivity. Step 1 kept about one LSB for each millivolt of residual.
        The trim was also searched on driven inputs while step 1 decides on floating plates.
-     - The fine comparator has a 9-bit trim with steps of at most 0.12 mV at every corner.
+     - The fine comparator has a 9-bit trim with steps of at most 0.12 mV at the three corners
+       (0.124 mV with ff devices at 1.08 V and 85 C, from the crossed corners, listed).
        The controller searches it on floating top plates with step 1's spacing: the vcm
        switches open half a cycle before the equaliser, and the votes come 1.5 cycles after
        it. Calibration now takes 7.28 sample periods.
