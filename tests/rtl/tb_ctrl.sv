@@ -100,6 +100,12 @@ module tb_ctrl;
   always @(posedge conn_u[0]) t_conn = $realtime;
   always @(posedge clk_cmp_coarse) if (up[1] || dn[1]) coarse_clocks_in_residue++;
 
+  // the first comparator trim trial: vcm switches, then equaliser, then the first vote
+  realtime t_cal_vsw = 0, t_cal_eq = 0, t_cal_vote = 0;
+  always @(negedge vsw) if (pwr && !cal_valid && t_cal_vsw == 0) t_cal_vsw = $realtime;
+  always @(negedge eq) if (pwr && !cal_valid && t_cal_eq == 0) t_cal_eq = $realtime;
+  always @(posedge clk_cmp_fine) if (pwr && !cal_valid && t_cal_eq != 0 && t_cal_vote == 0) t_cal_vote = $realtime;
+
   initial begin
     int cycles, first, expected;
 
@@ -117,6 +123,9 @@ module tb_ctrl;
     join
     check(cal_valid && cycles <= 8 * 20, $sformatf("calibration ends within 8 periods (%0d cycles)", cycles));
     check(trk_during_cal == 0, "bootstraps hold (trk low) until calibration has ended");
+    check(t_cal_eq - t_cal_vsw > 2.49 && t_cal_eq - t_cal_vsw < 2.51 && t_cal_vote - t_cal_eq > 7.49 && t_cal_vote - t_cal_eq < 7.51,
+          $sformatf("comparator trim: equaliser %0.2f ns after the vcm switches, first vote %0.2f ns after it",
+                    t_cal_eq - t_cal_vsw, t_cal_vote - t_cal_eq));
     @(posedge clk_bit);
     check(trk, "bootstraps track once calibration has ended");
     wait_cycles(40);

@@ -31,3 +31,7 @@ These are the simulator traps met while building the benches, and how each bench
 - cal_steps stays on Sparse. Under KLU its tt run stopped with "timestep too small" at
   2.526 us, in the step-3 trials where the fine comparator is clocked on floating top plates
   with a few groups connected; the same deck on Sparse ran to the end.
+- A parameterised subcircuit must give its junction areas in square metres, for example
+  `as={w*0.34e-6}`. The interp bench's first reference switches wrote `{w*0.34}`, which
+  ngspice reads as square metres of junction, so the TEM and AUX nodes never left about
+  0.5 V and every conversion returned fine code 0 or 63.
