@@ -38,7 +38,7 @@ run
 * every device of the bootstrap, as drain, gate, source and bulk
 set devices = ( trkb_n trkb_p trki_n trki_p delay1_n delay1_p delay2_n delay2_p delay3_n delay3_p hold_na hold_nb hold_pa hold_pb late_na late_nb late_pa late_pb top_charge bottom_pull gate_up gate_down bottom_input pgate_up pgate_hold pgate_start cascode discharge cascode_keep )
 set drains = ( xboot.trkb xboot.trkb xboot.trki xboot.trki xboot.delay1 xboot.delay1 xboot.delay2 xboot.delay2 xboot.delay3 xboot.delay3 xboot.hold xboot.hold_mid xboot.hold xboot.hold xboot.late xboot.late xboot.late_mid xboot.late vdda xboot.bottom_plate gate gate vin xboot.pgate xboot.pgate xboot.pgate gate xboot.cascode xboot.cascode )
-set gates = ( trk trk xboot.trkb xboot.trkb xboot.trkb xboot.trkb xboot.delay1 xboot.delay1 xboot.delay2 xboot.delay2 trk xboot.delay1 trk xboot.delay1 xboot.trki xboot.delay3 xboot.trki xboot.delay3 gate xboot.hold xboot.pgate xboot.pgate gate xboot.trki gate xboot.trki vdda xboot.late xboot.late )
+set gates = ( trk trk xboot.trkb xboot.trkb xboot.trkb xboot.trkb xboot.delay1 xboot.delay1 xboot.delay2 xboot.delay2 xboot.delay1 trk trk xboot.delay1 xboot.trki xboot.delay3 xboot.trki xboot.delay3 gate xboot.hold xboot.pgate xboot.pgate gate xboot.trki gate xboot.trki vdda xboot.late xboot.late )
 set sources = ( vss vdda vss vdda vss vdda vss vdda vss vdda xboot.hold_mid vss vdda vdda vss vss vdda xboot.late_mid xboot.top_plate vss xboot.top_plate xboot.bottom_plate xboot.bottom_plate vdda xboot.bottom_plate xboot.bottom_plate xboot.cascode vss vdda )
 set bulks = ( vss vdda vss vdda vss vdda vss vdda vss vdda vss vss vdda vdda vss vss vdda vdda xboot.top_plate vss xboot.top_plate xboot.bottom_plate xboot.bottom_plate vdda xboot.bottom_plate vss vss vss vdda )
 

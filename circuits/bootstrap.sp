@@ -34,9 +34,12 @@ xc_delay3 delay3 vss cap_cmim w=2.55u l=2.55u  $ 10 fF, about 50 ps a stage at t
 * bottom-plate pull-down enable
 * It switches on with trk and off one stage after pgate falls, so the bottom plate never floats
 * while the gate load takes its share of the boost charge.
-xm_hold_na hold trk hold_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+* delay1 switches last, so it takes the output side of the stack. With trk there instead,
+* the middle node floated at ground and delay1's falling gate kicked it to -0.19 V, which put
+* 1.51 V across the upper device at 1.32 V and -40 C.
+xm_hold_na hold delay1 hold_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND, drives 4u pull-down
-xm_hold_nb hold_mid delay1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm_hold_nb hold_mid trk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ NAND, drives 4u pull-down
 xm_hold_pa hold trk vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1
 + as=0.51p ad=0.51p ps=3.68u pd=3.68u  $ NAND, fast rise at hold
