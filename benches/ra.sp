@@ -98,6 +98,10 @@ echo "current_ua = $&current"
 echo "power_mw = $&power"
 echo "ratios at -75 $&rn75, -50 $&rn50, +50 $&rp50, +75 $&rp75"
 
+* even-order share of the transfer at 75 mV, with the zero-input output taken off
+let asym = abs(vo[175] + vo[25] - 2 * vo[100]) / (vo[175] - vo[25]) * 100
+echo "transfer_asymmetry_pct = $&asym"
+
 * trim codes 16, 0 and 31
 op
 let off = v(outp) - v(outn)
