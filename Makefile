@@ -26,16 +26,27 @@ $(BUILD)/cosim/cal_cosim.so: $(RTL) benches/logic/trip_search.sv benches/logic/c
 	$(call vlnggen,cal_cosim,$(RTL) benches/logic/trip_search.sv benches/logic/cal_cosim.v)
 
 test: test-rtl test-measure
+	tclsh tests/reduce/run.tcl
 
 # the drawn fine array: Magic writes build/layout/fine_array.gds and its cells
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(BUILD)/layout/fine_array.gds
+layout: $(BUILD)/layout/fine_array.gds $(BUILD)/extracted/fine_array_sim.spice
 
 $(BUILD)/layout/fine_array.gds: layout/fine_array.tcl
 	mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/fine_array.tcl > $(BUILD)/layout.log 2>&1 || (tail -20 $(BUILD)/layout.log; exit 1)
 	test -f $@
+
+# its extraction, and that netlist reduced for simulation
+$(BUILD)/extracted/fine_array_magic.spice: $(BUILD)/layout/fine_array.gds layout/extract.tcl
+	mkdir -p $(BUILD)/extracted && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/extract.log 2>&1 || (tail -20 $(BUILD)/extract.log; exit 1)
+	test -f $@
+
+# pre_layout=0 as signoff sets it on Magic's own netlist, so that both simulate the same devices
+$(BUILD)/extracted/fine_array_sim.spice: $(BUILD)/extracted/fine_array_magic.spice scripts/reduce_netlist.tcl circuits/fine_array.sp
+	tclsh scripts/reduce_netlist.tcl $< $@ -ports circuits/fine_array.sp -mos pre_layout=0
 
 RTL_TESTS := fine_rule ctrl trip_search interp_search
 
