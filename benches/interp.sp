@@ -42,9 +42,6 @@ xfine rap ran ftopp ftopn vcm su sl
 xcmpf ftopp ftopn clkf cmpf ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 vdda 0 comp_fine
 cw_rap rap 0 15f
 cw_ran ran 0 15f
-* the drawn array's extra top-plate capacitance over its schematic, as in the core
-cw_ftopp ftopp 0 39f
-cw_ftopn ftopn 0 39f
 cw_topp topp 0 12f
 cw_topn topn 0 12f
 
@@ -116,7 +113,7 @@ ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
 .options klu
-.tran 1n 7.1u uic
+.tran 1n 7.5u uic
 .save v(cal_valid) v(done) v(finished) v(tsw) v(clkf) v(xpos) v(ftopp) v(ftopn)
 + v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 + v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(dx6) v(dx5) v(dx4) v(dx3) v(dx2) v(dx1) v(dx0)
@@ -128,7 +125,7 @@ rusage totaltime
 shell rm -f conversions.txt
 
 * the search and the sweep end well inside the run
-meas tran searched find v(finished) at=7.09u
+meas tran searched find v(finished) at=7.49u
 echo "search_finished = $&searched"
 
 * every conversion after calibration, in order: its sample, its six steps and its report
@@ -137,8 +134,17 @@ meas tran t_cal when v(cal_valid)=0.5 rise=1
 let n = 1
 let records = 0
 let t_done = t_cal
-while t_done + 120n lt 7.1u
+let t_last = t_cal
+* at most 70 conversions fit; a stale t_done means the run ended early, and the run fails on its log
+while n le 70
+  if t_done + 120n gt 7.5u
+    break
+  end
   meas tran t_done when v(done)=0.5 rise=$&n from=$&t_cal
+  if t_done le t_last
+    break
+  end
+  let t_last = t_done
   meas tran t_sample when v(tsw)=0.5 fall=$&n from=$&t_cal
   let t_hold = t_sample + 30n
   meas tran x_now find v(xpos) at=$&t_hold

@@ -244,16 +244,18 @@ proc measure::window_trip {trip low high step} {
 # its six decisions, step 1 first, with top-plate difference v1 ... v6 at the six steps; t is
 # the threshold it bisected (0 for a sweep conversion) and dx its offset in 1/16 LSB. Step k
 # decides threshold T_k on the path that the decisions before it took. A decision that
-# differs from the ideal one for x by 0.5 LSB or more has left the path, and fails.
-# The bisected thresholds (one per step) give each step's comparator trip: the top-plate
-# difference midway between the closest probes decided low and high, no more than 'width' LSB
-# apart. Every other threshold is where a straight line through its own (x, v) samples reaches
-# its step's trip; a node with one sample takes its step's mean slope. Returns a dict of
-# threshold -> error in LSB.
-proc measure::interp_decisions {records width} {
+# differs from the ideal one for x by 0.5 LSB or more has left the path, and fails; a probe's
+# decision on its own bisected threshold is what the bisection measures and is exempt.
+# A bisected threshold lies midway between its closest probes decided low and high, no more
+# than 'width' LSB apart, and gives its step's comparator trip: the top-plate difference
+# there. A bisection whose probes all decided alike lies beyond its window, and its error is
+# returned as the window's edge, 'window' LSB. Every other threshold is placed where the
+# top-plate difference of its own node reaches its step's trip, on the line through the two
+# samples of that node nearest to it; a node with one sample takes its step's mean local
+# slope. Returns a dict of threshold -> error in LSB.
+proc measure::interp_decisions {records width {window 1.0}} {
   set nodes [dict create]
   set probes [dict create]
-  set targets [dict create]
   foreach record $records {
     if {[llength $record] != 10} {
       error "conversion record '$record' is not {t dx f x v1 ... v6}"
@@ -273,14 +275,13 @@ proc measure::interp_decisions {records width} {
     for {set k 1} {$k <= 6} {incr k} {
       set decision [expr {($f >> (6 - $k)) & 1}]
       set ideal [expr {$x >= $threshold}]
-      if {$decision != $ideal && abs($x - $threshold) >= 0.5} {
+      set sample [list $x [lindex $record [expr {3 + $k}]] $decision]
+      if {$t == $threshold} {
+        dict lappend probes $threshold $sample
+      } elseif {$decision != $ideal && abs($x - $threshold) >= 0.5} {
         error "the conversion at $x LSB decided [expr {$decision ? {high} : {low}}] on threshold $threshold at step $k: its decisions left the path"
       }
-      dict lappend nodes $threshold [list $x [lindex $record [expr {3 + $k}]] $decision]
-      if {$t == $threshold} {
-        dict lappend probes $k [list $x [lindex $record [expr {3 + $k}]] $decision]
-        dict set targets $k $t
-      }
+      dict lappend nodes $threshold $sample
       set half [expr {16 >> ($k - 1)}]
       if {$k < 6} {
         set threshold [expr {$decision ? $threshold + $half : $threshold - $half}]
@@ -288,16 +289,13 @@ proc measure::interp_decisions {records width} {
     }
   }
 
-  # each step's trip from its bisected threshold
-  set trips [dict create]
-  set measured [dict create]
-  for {set k 1} {$k <= 6} {incr k} {
-    if {![dict exists $probes $k]} {
-      error "no bisected threshold decides at step $k"
-    }
+  # bisected thresholds, and each step's trip from those that closed
+  set errors [dict create]
+  set step_trips [dict create]
+  dict for {threshold samples} $probes {
     set below {}
     set above {}
-    foreach probe [dict get $probes $k] {
+    foreach probe $samples {
       lassign $probe x v decision
       if {$decision} {
         if {$above eq "" || $x < [lindex $above 0]} { set above $probe }
@@ -305,53 +303,67 @@ proc measure::interp_decisions {records width} {
         set below $probe
       }
     }
-    if {$below eq "" || $above eq ""} {
-      error "the bisected threshold of step $k has no closed bracket"
-    }
-    if {[lindex $above 0] <= [lindex $below 0] || [lindex $above 0] - [lindex $below 0] > $width + 1e-9} {
-      error "the bisected threshold of step $k has the bracket [lindex $below 0] .. [lindex $above 0]"
-    }
-    dict set trips $k [expr {([lindex $below 1] + [lindex $above 1]) / 2.0}]
-    dict set measured $k [expr {([lindex $below 0] + [lindex $above 0]) / 2.0}]
-  }
-
-  # lines through each node's samples, and each step's mean slope
-  set lines [dict create]
-  set slope_sum [dict create]
-  dict for {threshold samples} $nodes {
-    set points {}
-    foreach sample $samples { lappend points [lrange $sample 0 1] }
-    set distinct [lsort -unique -real [lmap point $points {lindex $point 0}]]
-    if {[llength $distinct] >= 2} {
-      set line [measure::line_fit $points]
-      if {[lindex $line 0] <= 0.0} {
-        error "threshold $threshold has a top-plate difference that does not rise with the input"
-      }
-      dict set lines $threshold $line
-      set k [measure::fine_step $threshold]
-      dict lappend slope_sum $k [lindex $line 0]
-    }
-  }
-
-  set errors [dict create]
-  for {set threshold 1} {$threshold <= 63} {incr threshold} {
-    set k [measure::fine_step $threshold]
-    set trip [dict get $trips $k]
-    if {[dict get $targets $k] == $threshold} {
-      dict set errors $threshold [expr {[dict get $measured $k] - $threshold}]
+    if {$below eq ""} {
+      dict set errors $threshold [expr {-$window}]
       continue
     }
+    if {$above eq ""} {
+      dict set errors $threshold $window
+      continue
+    }
+    if {[lindex $above 0] <= [lindex $below 0] || [lindex $above 0] - [lindex $below 0] > $width + 1e-9} {
+      error "the bisected threshold $threshold has the bracket [lindex $below 0] .. [lindex $above 0]"
+    }
+    dict set errors $threshold [expr {([lindex $below 0] + [lindex $above 0]) / 2.0 - $threshold}]
+    dict lappend step_trips [measure::fine_step $threshold] [expr {([lindex $below 1] + [lindex $above 1]) / 2.0}]
+  }
+  for {set k 1} {$k <= 6} {incr k} {
+    if {![dict exists $step_trips $k]} {
+      error "no bisected threshold of step $k closed its bracket"
+    }
+    set values [dict get $step_trips $k]
+    dict set trips $k [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+  }
+
+  # each node's local line through its two samples nearest to the threshold
+  set lines [dict create]
+  set slopes [dict create]
+  dict for {threshold samples} $nodes {
+    set distinct [dict create]
+    foreach sample $samples {
+      lassign $sample x v
+      dict set distinct $x $v
+    }
+    if {[dict size $distinct] < 2} {
+      continue
+    }
+    set nearest [lrange [lsort -real -index 0 [lmap {x v} $distinct {list [expr {abs($x - $threshold)}] $x $v}]] 0 1]
+    lassign [lindex $nearest 0] - x1 v1
+    lassign [lindex $nearest 1] - x2 v2
+    set slope [expr {($v2 - $v1) / ($x2 - $x1)}]
+    if {$slope <= 0.0} {
+      error "threshold $threshold has a top-plate difference that does not rise with the input"
+    }
+    dict set lines $threshold [list $slope [expr {$v1 - $slope * $x1}]]
+    dict lappend slopes [measure::fine_step $threshold] $slope
+  }
+
+  for {set threshold 1} {$threshold <= 63} {incr threshold} {
+    if {[dict exists $errors $threshold]} {
+      continue
+    }
+    set k [measure::fine_step $threshold]
     if {[dict exists $lines $threshold]} {
       lassign [dict get $lines $threshold] slope intercept
-    } elseif {[dict exists $nodes $threshold] && [dict exists $slope_sum $k]} {
-      set slopes [dict get $slope_sum $k]
-      set slope [expr {[tcl::mathop::+ {*}$slopes] / [llength $slopes]}]
+    } elseif {[dict exists $nodes $threshold] && [dict exists $slopes $k]} {
+      set values [dict get $slopes $k]
+      set slope [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
       lassign [lindex [dict get $nodes $threshold] 0] x v
       set intercept [expr {$v - $slope * $x}]
     } else {
       error "threshold $threshold has no samples to place it"
     }
-    dict set errors $threshold [expr {($trip - $intercept) / $slope - $threshold}]
+    dict set errors $threshold [expr {([dict get $trips $k] - $intercept) / $slope - $threshold}]
   }
   return $errors
 }

@@ -1,10 +1,11 @@
-// Bench sequencer of the interp bench. It first finds one threshold of every fine step by
-// bisection over whole conversions (32, 16, 8, 4, 2 and 33 decide at steps 1 to 6): each
-// conversion's input sits at a probe position and the fine code it returns says whether the
-// probe lies above the threshold. A code arrives after the next conversion has sampled, so
-// two chains take turns and each result steers its chain's probe two conversions later.
-// Each bisection starts from +-1 LSB and closes at 1/8 LSB. Then it sweeps the odd positions
-// 1, 3, ... 63 and 31.5 once each. Positions are in 1/16 LSB.
+// Bench sequencer of the interp bench. It finds one threshold of every fine step, and both of
+// step 2, by bisection over whole conversions (32, 16, 48, 8, 4, 2 and 33 decide at steps 1 to
+// 6): each conversion's input sits at a probe position and the fine code it returns says
+// whether the probe lies above the threshold. A code arrives after the next conversion has
+// sampled, so two chains take turns and each result steers its chain's probe two conversions
+// later. Each bisection starts from +-1 LSB and closes at 1/8 LSB. The odd positions 1, 3, ...
+// 63 and 31.5 are swept once each, in the slots that no bisection needs. Positions are in
+// 1/16 LSB.
 module interp_search #(
   parameter logic [9:0] CODE_BASE = 10'd464   // output code of fine code 0 under the forced coarse code
 ) (
@@ -30,10 +31,16 @@ module interp_search #(
       3'b000:  return 6'd32;
       3'b001:  return 6'd8;
       3'b010:  return 6'd2;
+      3'b011:  return 6'd48;
       3'b100:  return 6'd16;
       3'b101:  return 6'd4;
       default: return 6'd33;
     endcase
+  endfunction
+
+  // chain 0 bisects four thresholds, chain 1 three
+  function automatic logic [1:0] last(input logic chain);
+    return chain ? 2'd2 : 2'd3;
   endfunction
 
   // per chain: which target, its bracket about it
@@ -105,7 +112,7 @@ module interp_search #(
         end else begin
           fly_t[0]  <= '0;
           fly_dx[0] <= '0;
-          if (bisecting || swept == 6'(SWEEP)) begin
+          if (swept == 6'(SWEEP)) begin
             held <= IDLE;
           end else begin
             held  <= sweep_x;
@@ -125,7 +132,7 @@ module interp_search #(
           if (new_hi - new_lo <= 7'sd2) begin
             lo[c] <= -7'sd16;
             hi[c] <= 7'sd16;
-            if (index[c] == 2'd2) chain_done[c] <= 1'b1;
+            if (index[c] == last(c)) chain_done[c] <= 1'b1;
             else                  index[c] <= index[c] + 1'b1;
           end
         end

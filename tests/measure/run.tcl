@@ -98,23 +98,26 @@ check [expr {[near $worst 0.7 1e-12] && [near $signed -0.7 1e-12]}] "worst of th
 fails {measure::worst_abs {}} "no values"
 fails {measure::worst_abs {0.1 none}} "a garbled value"
 
-# interpolated thresholds: a fine stage whose step-k top-plate difference is a line through
-# each threshold's own place, decided against a step-dependent comparator trip; recorded as
-# the interp bench records it (bisection of one threshold a step, then the sweep)
+# interpolated thresholds: a fine stage whose step-k top-plate difference crosses zero at
+# each threshold's own place, with an optional bend about it, decided against a
+# step-dependent comparator trip; recorded as the interp bench records it (bisection of one
+# threshold a step and both of step 2, and the sweep)
 proc step_of {t} {
   set k 6
   while {!($t & 1)} { set t [expr {$t >> 1}]; incr k -1 }
   return $k
 }
 proc convert {model t dx x} {
-  lassign $model trips array_error
+  lassign $model trips array_error bend
+  if {$bend eq ""} { set bend 0.0 }
   set record [list $t $dx 0 $x]
   set f 0
   set threshold 32
   set values {}
   for {set k 1} {$k <= 6} {incr k} {
     set slope [expr {0.001 * (1 << ($k - 1))}]
-    set v [expr {$slope * ($x - $threshold - [apply $array_error $threshold])}]
+    set u [expr {$x - $threshold}]
+    set v [expr {$slope * ($u - [apply $array_error $threshold] + $bend * $u * $u)}]
     lappend values $v
     set decision [expr {$v > [lindex $trips [expr {$k - 1}]]}]
     set f [expr {$f | ($decision << (6 - $k))}]
@@ -127,7 +130,7 @@ proc convert {model t dx x} {
 }
 proc interp_run {model} {
   set records {}
-  foreach t {32 16 8 4 2 33} {
+  foreach t {32 16 48 8 4 2 33} {
     set low -16
     set high 16
     while {$high - $low > 2} {
@@ -171,6 +174,16 @@ check [expr {[dict get $doubled 32] - [dict get $single 32] > 0.1}] "twice the s
 set records [interp_run $model]
 check [expr {[dict size [measure::interp_decisions [lreverse $records] 0.125]] == 63}] "records in either order"
 fails {measure::interp_decisions [lrange $records 4 end] 0.125} "no bisected threshold at step 1"
+set bent [list {0.3e-3 0.1e-3 0.0 -0.2e-3 0.0 0.5e-3} {{t} {expr {$t == 24 ? 0.2 : ($t == 47 ? -0.15 : 0.0)}}} 0.02]
+set errors [measure::interp_decisions [interp_run $bent] 0.125]
+set worst 0.0
+dict for {t e} $errors { set worst [expr {max($worst, abs($e - [expected $bent $t]))}] }
+# the line through the samples at T - 1 and T + 1 keeps the bend there, 0.02 LSB
+check [expr {$worst <= 0.0625 + 0.02 + 1e-9}] "thresholds placed on a bent top-plate difference (worst miss $worst LSB)"
+set high [measure::interp_decisions [interp_run [list {0 0 0 0 0 0} {{t} {expr {$t == 16 ? 0.97 : 0.0}}}]] 0.125]
+set low [measure::interp_decisions [interp_run [list {0 0 0 0 0 0} {{t} {expr {$t == 48 ? -0.97 : 0.0}}}]] 0.125]
+check [expr {[dict get $high 16] == 1.0 && [dict get $low 48] == -1.0 && abs([dict get $high 48]) < 0.07}] "bisections beyond their windows read as the windows' edges, with their signs"
+fails {measure::interp_decisions [lmap record $records {expr {[lindex $record 0] == 8 ? [lreplace $record 0 0 0] : $record}}] 0.125} "no bisected threshold at step 3"
 fails {measure::interp_decisions [linsert $records 0 {0 0 0 40.0 0 0 0 0 0 0}] 0.125} "a decision left the path"
 fails {measure::interp_decisions [lreplace $records 0 0 {32 0 x 32.0 0 0 0 0 0 0}] 0.125} "a garbled record"
 fails {measure::interp_decisions [lreplace $records 0 0 {32 0 40 32.0}] 0.125} "a short record"

@@ -1,5 +1,6 @@
 // The interp bench's search against an ideal fine stage with known thresholds: one threshold
-// of every step bracketed to 1/8 LSB in two interleaved chains, then the sweep positions.
+// of every step and both of step 2 bracketed to 1/8 LSB in two interleaved chains, and the
+// sweep positions in the free slots.
 `timescale 1ns/1ps
 module tb_interp_search;
 
@@ -89,11 +90,11 @@ module tb_interp_search;
   always @(negedge tsw) begin
     fork begin
       @(posedge clk_bit); @(negedge clk_bit);
-      if (!dut.bisecting && stim != 11'd256) swept.push_back(real'(stim) / 16.0);
+      if (dut.fly_t[0] == 0 && stim != 11'd256) swept.push_back(real'(stim) / 16.0);
     end join_none
   end
 
-  int targets [6] = '{32, 16, 8, 4, 2, 33};
+  int targets [7] = '{32, 16, 48, 8, 4, 2, 33};
 
   initial begin
     wait (finished);
@@ -107,7 +108,7 @@ module tb_interp_search;
     check(swept.size() == 33 && swept[0] == 1.0 && swept[31] == 63.0 && swept[32] == 31.5,
           $sformatf("sweep of 33 positions (%0d, first %f, last %f)", swept.size(),
                     swept.size() ? swept[0] : -1.0, swept.size() ? swept[swept.size() - 1] : -1.0));
-    check(conversions < 64, $sformatf("search and sweep took %0d conversions", conversions));
+    check(conversions <= 64, $sformatf("search and sweep took %0d conversions", conversions));
     $display("interp_search: %0d passed, %0d failed", passed, failed);
     $finish;
   end

@@ -1,19 +1,44 @@
-# interp: the step-2 thresholds miss
+# interp: the step-2 and step-3 thresholds miss
 
-The interp bench, now measuring thresholds as the comparator's decisions see them, misses at
-the step-2 thresholds (CI run of 2026-12-20, reduced bench, schematic array). At tt a
-conversion at 15.5 LSB decided high on threshold 16, so that threshold lies more than 0.5 LSB
-low and the post script stops on its path check. At ff_hot threshold 48 lies 0.954 LSB from
-its place. The ss_cold run did not end within 53 minutes.
+The interp row asks that every interpolated threshold lie within 0.4 LSB of its place, with
+the common offset removed. The bench measures each threshold as the fine comparator's
+decisions see it (DR13), so every error below is a bisection of whole conversions or a
+placement at a bisected trip (interp bench, reduced, schematic array).
 
-The likely cause is the RA. It was narrowed for headroom at 1.08 V and 85 C, and its gain at
-75 mV fell from 0.956 to 0.920 of its zero-input value at tt. With unequal residues the
-compression bends the interpolated thresholds, most at t = 1/4 and 3/4, which are 16 and 48.
-cal_step_shift, which decides with equal residues, puts every step's trip within 0.08 LSB, so
-the comparator alone does not explain it. A second suspect is the measurement: each step's
-comparator trip comes from one bisected threshold (16 for step 2), and threshold 48 is placed
-from its top-plate line at that trip.
+## Attempt 1: the measurement
 
-No fix has been tried yet. The next steps are to bisect 48 as well, which tells the two
-causes apart, and then to recover linearity in the RA without losing the hot, low-supply
-margin.
+The CI run of 2026-12-20 stopped at tt because a bisection probe at 15.5 LSB decided high on
+its own threshold 16, which the path check counted as leaving the path, and gave 0.954 LSB at
+threshold 48 at ff_hot. Three things were changed in the bench and its post script. A probe's
+decision on its own threshold is now exempt from the path check, and a bisection whose probes
+all decide alike returns its window's edge, so the row fails with a figure. Threshold 48 is
+bisected as well as 16, which tells a step-2 comparator trip from a bend of the amplifier. And
+every placed threshold now sits on the line through the two samples of its node nearest to
+it, not on a line fitted over the whole node, which the amplifier's compression bends.
+
+With the circuit unchanged the run then gave 0.73 LSB at tt (worst at 48) and 0.888 LSB at
+ff_hot (worst at 56). The step-6 thresholds, which sit on the sweep's own positions, showed the
+smooth error that an odd compression makes, 0.3 LSB at its largest near t = 0.2 and 0.8.
+
+## Attempt 2: amplifier linearity
+
+The RA was given more degeneration and a smaller pMOS share, which raised its gain at 75 mV
+from 0.92 to 0.953 of its zero-input value at tt (doc/failures/ra_linearity.md). The smooth
+error of the step-6 thresholds fell to 0.15 LSB, but the row still misses at tt with 0.573 LSB
+at threshold 48 (-0.44 at 16, -0.44 at 8). The ss_cold run stopped with "timestep too small"
+at 4.22 us under KLU, and its control loop then ran on, which is why the earlier ss_cold runs
+never ended. The loop is now bounded by count and stops on a stale report.
+
+## What remains
+
+The two bisected step-2 thresholds tell the cause. At threshold 16 the top-plate difference
+is +0.112 mV and at 48 it is -0.105 mV (tt), nearly symmetric, yet the comparator's trip that
+their bisections imply is -0.31 mV after a low step-1 decision and +0.46 mV after a high one.
+The fine comparator therefore carries about 0.38 mV of memory of its previous decision into
+the next. Referred to the input through each step's sensitivity (0.55, 0.99, 1.66 and 2.5 mV a
+LSB at steps 1 to 4) this is 0.39 LSB at step 2, 0.23 at step 3 and 0.15 at step 4, which
+matches the step offsets seen. The likely carrier is the comparator's tail node, which is not
+reset and recovers through the input pair after each decision, so that the floating top
+plates keep creeping after the clock (doc/failures/fine_kickback.md). The memory also makes a
+single trip per step wrong for the thresholds that are placed rather than bisected, because
+their paths differ.
