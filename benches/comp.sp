@@ -2,13 +2,13 @@ comp: trim, decision time and noise of comp_fine, trip and decision time of comp
 
 .csparam vddv = {vdd}
 vdda vdda 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 0.3n 0.1n 0.1n 2.4n 5n)
+vclk clk_src 0 dc 0 pulse(0 {vdd} 0.3n 0.1n 0.1n 2.4n 5n)
 rclk clk_src clk 100
 
 * fine comparator on the fine top nodes
-* A bisection run evaluates once, from a held 0 set by .ic. A timing run evaluates twice, the first
+* A search trial evaluates once, from a held 0 set by .ic. A timing run evaluates twice, the first
 * pushed 5 mV to the opposite side, so the second always moves the held output.
-vfp fp_dc 0 0.9
+vfp fp_dc 0 dc 0.9 ac 1
 vfn fn_dc 0 0.9
 vpre_level pre_level 0 0
 vpre_gate pre_gate 0 pwl(0 1 2.9n 1 3.0n 0)
@@ -47,35 +47,49 @@ xcoarse cinp cinn clkc coutp vdda 0 comp_coarse
 cload_c coutp 0 5f
 .ic v(coutp)=0 v(xcoarse.outb)={vdd}
 
-* noise copy at code 256
-* Its clock is raised only for the noise run. The inductors then hold dp and dn at vdda, which is
-* the start of integration with the pair in saturation.
-vnclk nclk 0 0
-vnp ninp 0 dc 0.9 ac 1
-vnn ninn 0 0.9
-xnoise ninp ninn nclk noutp 0 0 0 0 0 0 0 0 vdda vdda 0 comp_fine
-lhold_p vdda xnoise.dp 1
-lhold_n vdda xnoise.dn 1
+* noise hold
+* The inductors carry no current in the transients, so they act only in the noise run. There the
+* clock is held high and they keep dp and dn at vdda, the start of integration with the pair in
+* saturation.
+lhold_p vdda xfine.dp 1
+lhold_n vdda xfine.dn 1
 
 .options method=gear reltol=1e-4
+* Plain Newton steps never converge at the first point, so every run goes to gmin stepping at once.
+.options noopiter
 .control
 save inp inn outp cinp cinn coutp clk xfine.lp xfine.ln
 set vdd_v = "$&vddv"
 set bad = 0
 
 * fine trip points
-* Both ends are bisected first, over +-60 mV, and give the mean step. A code with a width is then
-* bisected round the trip that the mean step predicts, and a code with width 0 between six mean
+* Both ends are searched first, over +-60 mV, and give the mean step. A code with a width is
+* searched round the trip that the mean step predicts, and a code with width 0 between six mean
 * steps below the code before it and half a step above, so a step that is not positive stays
-* inside its bracket and shows as a negative step. A trip on a bracket edge is flagged.
-* Beside the ends, the codes are the nine carries next to mid-code (255 to 256 moves bit 8 alone,
+* inside its bracket and shows as a negative step. A trip on a bracket edge is flagged. Beside
+* the ends, the codes are the nine carries next to mid-code (255 to 256 moves bit 8 alone,
 * 383 to 384 bit 7 against bits 0 to 6).
+*
+* Each search closes a bracket of decisions to 1.5 uV, as a bisection would, but places its
+* trials by the time lp and ln take to split by 0.12 V. That time grows as
+* tau*ln(1/|input - trip|), so exp(-t/tau) is linear in the input near the trip and the bracket
+* ends interpolate the next trial. A trial is set 0.7 uV past the estimate, so an exact estimate
+* closes the bracket in two trials. An end that stays put has its weight halved (Illinois rule).
+* Three trials in a row on one side fall back to bisection, as does an end whose latch has not
+* resolved when the clock falls (ss_cold, within some 20 uV of the trip). A side without a trial
+* yet is reached through the time and gap that closed the code before, never past the middle of
+* the bracket.
 set codes = ( 0 1 511 510 255 256 257 258 259 260 263 264 271 272 287 288 319 320 383 384 )
 set widths = ( 120m 0 120m 0 2m 0 0 0 2m 0 2m 0 3m 0 4m 0 6m 0 10m 0 )
 set trips = ( )
 let step_mean = 0
 let count = 0
 let trip_prev = 0
+let near_gap = 0
+let near_time = 0
+let near_tau = 50p
+let tau = 50p
+let trials = 0
 foreach code $codes
   let count = count + 1
   set index = "$&count"
@@ -84,6 +98,10 @@ foreach code $codes
   if width > 0.1
     let lo = -width/2
     let hi = width/2
+    let guess = 0
+    if c = 511
+      let guess = -($trips[1])
+    end
   else
     if width > 0
       let centre = -(c - 256)*step_mean
@@ -92,16 +110,20 @@ foreach code $codes
       end
       let lo = centre - width/2
       let hi = centre + width/2
+      let guess = centre
     else
       let lo = trip_prev - 6*step_mean
       let hi = trip_prev + step_mean/2
+      let guess = trip_prev - step_mean
       if c = 510
         let lo = trip_prev - step_mean/2
         let hi = trip_prev + 6*step_mean
+        let guess = trip_prev + step_mean
       end
       if step_mean = 0
         let lo = trip_prev - 1m
         let hi = trip_prev + 0.2m
+        let guess = trip_prev*255/256
       end
     end
   end
@@ -112,32 +134,143 @@ foreach code $codes
     let tv = b*vddv
     alter vt$bit dc = $&tv
   end
-  set lo_s = "$&lo"
-  set hi_s = "$&hi"
+
+  * search state: regeneration time and Illinois weight of each end, -1 before its first trial
+  let t_lo = -1
+  let t_hi = -1
+  let resolved_lo = 1
+  let resolved_hi = 1
+  let w_lo = 1
+  let w_hi = 1
+  let side_prev = 0
+  let same = 0
+  let trial = guess
+  let tries = 0
   let gap = hi - lo
   while gap > 1.5u
-    let mid = ($lo_s + $hi_s)/2
-    let vp = 0.9 + mid/2
-    let vn = 0.9 - mid/2
+    let vp = 0.9 + trial/2
+    let vn = 0.9 - trial/2
     alter vfp dc = $&vp
     alter vfn dc = $&vn
     tran 20p 3.5n
     let tend = time[length(time)-1]
     let last = v(outp)[length(v(outp))-1]
+    * An unresolved latch is forced past the thresholds at 2.7 ns, and its time is then
+    * extrapolated from the split it has reached.
+    let split = abs(v(xfine.lp) - v(xfine.ln))
+    meas tran split_end find split at=2.7n
+    let split = split + 1.2*(time gt 2.7n)
+    meas tran t_a when split=0.12 rise=1
+    meas tran t_b when split=0.48 rise=1
     set tend_s = "$&tend"
     set last_s = "$&last"
+    set ta_s = "$&t_a"
+    set tb_s = "$&t_b"
+    set end_s = "$&split_end"
     destroy all
+    let tries = tries + 1
+    let trials = trials + 1
     if $tend_s < 3.49n
       set bad = 1
     end
-    if $last_s > vddv/2
-      set hi_s = "$&mid"
-    else
-      set lo_s = "$&mid"
+    let t_now = $ta_s
+    let resolved = 1
+    if t_now > 2.69n
+      let resolved = 0
+      let split_now = $end_s
+      if split_now < 1e-9
+        let split_now = 1e-9
+      end
+      let t_now = t_now + tau*ln(0.12/split_now)
     end
-    let gap = $hi_s - $lo_s
+    if $tb_s > $ta_s
+      let tau = ($tb_s - $ta_s)/ln(4)
+    end
+    if $last_s > vddv/2
+      let hi = trial
+      let t_hi = t_now
+      let resolved_hi = resolved
+      let side = 1
+      let w_hi = 1
+      if side_prev = 1
+        let w_lo = w_lo/2
+      end
+    else
+      let lo = trial
+      let t_lo = t_now
+      let resolved_lo = resolved
+      let side = -1
+      let w_lo = 1
+      if side_prev = -1
+        let w_hi = w_hi/2
+      end
+    end
+    if side = side_prev
+      let same = same + 1
+    else
+      let same = 1
+    end
+    let side_prev = side
+    let gap = hi - lo
+
+    * next trial
+    let estimate = (lo + hi)/2
+    if t_lo > 0
+      if t_hi > 0
+        if resolved_lo*resolved_hi = 1
+          let ratio = w_lo/w_hi*exp((t_hi - t_lo)/tau)
+          let estimate = lo + (hi - lo)*ratio/(1 + ratio)
+        end
+      end
+    end
+    if near_gap > 0
+      if t_lo < 0
+        let reach = (near_time - t_hi)/near_tau
+        if reach < 20
+          let newton = hi - near_gap*exp(reach)
+          if newton > estimate
+            let estimate = newton
+          end
+        end
+      end
+      if t_hi < 0
+        let reach = (near_time - t_lo)/near_tau
+        if reach < 20
+          let newton = lo + near_gap*exp(reach)
+          if newton < estimate
+            let estimate = newton
+          end
+        end
+      end
+    end
+    if same > 2
+      let estimate = (lo + hi)/2
+    end
+    if estimate - lo > hi - estimate
+      let trial = estimate - 0.7u
+    else
+      let trial = estimate + 0.7u
+    end
+    if trial < lo + 0.2u
+      let trial = lo + 0.2u
+    end
+    if trial > hi - 0.2u
+      let trial = hi - 0.2u
+    end
+    if tries > 40
+      echo "fine search of code $code did not close"
+      set bad = 1
+      break
+    end
   end
-  let trip = ($lo_s + $hi_s)/2
+  if t_lo > 0
+    if t_hi > 0
+      let near_time = (t_lo + t_hi)/2
+      let near_gap = (hi - lo)/2
+      let near_tau = tau
+    end
+  end
+  let trip = (lo + hi)/2
   if abs(trip - lo0) < 3u
     echo "fine trip of code $code on the lower bracket edge"
     set bad = 1
@@ -153,6 +286,7 @@ foreach code $codes
   end
 end
 echo "fine trips (V), in code order: $trips"
+echo "fine search trials: $&trials"
 
 * steps, reach and the residual of a rounding search
 * Each pair gives the positions of a code and the next one in the list above.
@@ -286,8 +420,13 @@ set tint_s = "$&tint_max"
 
 * noise estimate: pair density over the integration time
 delete all
-alter vnclk dc = $vdd_v
-noise v(xnoise.dp, xnoise.dn) vnp lin 2 1g 1.1g
+alter vclk dc = $vdd_v
+alter vpre_level dc = 0
+alter vfp dc = 0.9
+alter vfn dc = 0.9
+alter rfp = 1m
+alter rfn = 1m
+noise v(xfine.dp, xfine.dn) vfp lin 2 1g 1.1g
 setplot previous
 let sv = inoise_spectrum[0]
 let sigma_mv = sv*sqrt(1/(2*$tint_s))*1000

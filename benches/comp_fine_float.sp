@@ -72,8 +72,11 @@ cload_d outd 0 5f
 
 .ic v(outf)=0 v(xfloat.outb)={vdd} v(outd)=0 v(xdriven.outb)={vdd}
 .options method=gear reltol=1e-4
+* Plain Newton steps never converge at the first point, so every run goes to gmin stepping at once.
+.options noopiter
 .control
-save topp topn outf outd
+save topp topn outf outd xfloat.lp xfloat.ln xdriven.lp xdriven.ln
+set vdd_v = "$&vddv"
 set bad = 0
 
 * step-1 transfer from d to the top-plate difference, comparator idle
@@ -92,8 +95,15 @@ alter vfgate dc = 1
 
 * trips of both comparators at mid-code and at a code that cancels about +10 mV, the floating one
 * from a majority of three decisions read 2.2 ns after each clock edge, where the controller samples
+*
+* Each search keeps a bracket of decisions, as a bisection would, and places its trials as the
+* comp testbench does, by the latch's regeneration time (first decision of a floating trial).
+* The driven search spans +-40 mV to 2 uV and the floating one +-3 mV round the driven trip to
+* 12 uV. The floating search starts at the driven trip and takes the driven search's last gap
+* and time as its first slope.
 set codes = ( 256 96 )
 set shifts = ( )
+let tau = 50p
 foreach code $codes
   let c = $code
   foreach bit 0 1 2 3 4 5 6 7 8
@@ -101,77 +111,215 @@ foreach code $codes
     let tv = b*vddv
     alter vt$bit dc = $&tv
   end
+  let near_gap = 0
+  let near_time = 0
+  let near_tau = 50p
 
-  * driven trip
-  alter vfgate dc = 0
-  alter vdgate dc = 1
-  alter vdiff dc = 0
-  set lo_s = -40m
-  set hi_s = 40m
-  repeat 15
-    let mid = ($lo_s + $hi_s)/2
-    let vp = 0.9 + mid/2
-    let vn = 0.9 - mid/2
-    alter vdp dc = $&vp
-    alter vdn dc = $&vn
-    tran 20p 2.6n
-    let tend = time[length(time)-1]
-    let last = v(outd)[length(v(outd))-1]
-    set last_s = "$&last"
-    set tend_s = "$&tend"
-    destroy all
-    if $tend_s < 2.59n
-      set bad = 1
-    end
-    if $last_s > vddv/2
-      set hi_s = "$&mid"
+  * driven search, then floating
+  foreach floating 0 1
+    if $floating = 0
+      alter vfgate dc = 0
+      alter vdgate dc = 1
+      alter vdiff dc = 0
+      let lo = -40m
+      let hi = 40m
+      let guess = 0
+      let resolution = 2u
+      let t_clock = 0.35n
     else
-      set lo_s = "$&mid"
+      alter vfgate dc = 1
+      alter vdgate dc = 0
+      alter vdp dc = 0.9
+      alter vdn dc = 0.9
+      let lo = trip_driven - 3m
+      let hi = trip_driven + 3m
+      let guess = trip_driven
+      let resolution = 12u
+      let t_clock = 12.85n
     end
-  end
-  let trip_driven = ($lo_s + $hi_s)/2
-  set driven_s = "$&trip_driven"
+    let lo0 = lo
+    let hi0 = hi
 
-  * floating trip, input set through d, bracketed round the driven trip
-  alter vfgate dc = 1
-  alter vdgate dc = 0
-  alter vdp dc = 0.9
-  alter vdn dc = 0.9
-  let lo = trip_driven - 3m
-  let hi = trip_driven + 3m
-  set lo_s = "$&lo"
-  set hi_s = "$&hi"
-  repeat 9
-    let mid = ($lo_s + $hi_s)/2
-    let d = mid/$k_s
-    alter vdiff dc = $&d
-    tran 20p 25.1n
-    let tend = time[length(time)-1]
-    meas tran o1 find v(outf) at=15.02n
-    meas tran o2 find v(outf) at=20.02n
-    meas tran o3 find v(outf) at=25.02n
-    let votes = (o1 gt vddv/2) + (o2 gt vddv/2) + (o3 gt vddv/2)
-    set votes_s = "$&votes"
-    set tend_s = "$&tend"
-    destroy all
-    if $tend_s < 25.09n
-      set bad = 1
+    * search state: regeneration time and Illinois weight of each end, -1 before its first trial
+    let t_lo = -1
+    let t_hi = -1
+    let resolved_lo = 1
+    let resolved_hi = 1
+    let w_lo = 1
+    let w_hi = 1
+    let side_prev = 0
+    let same = 0
+    let trial = guess
+    let tries = 0
+    let gap = hi - lo
+    while gap > resolution
+      if $floating = 0
+        let vp = 0.9 + trial/2
+        let vn = 0.9 - trial/2
+        alter vdp dc = $&vp
+        alter vdn dc = $&vn
+        tran 20p 2.6n
+        let tend = time[length(time)-1]
+        let votes = 3*(v(outd)[length(v(outd))-1] gt $vdd_v/2)
+        * An unresolved latch is forced past the thresholds at 2.55 ns, and its time is then
+        * extrapolated from the split it has reached.
+        let split = abs(v(xdriven.lp) - v(xdriven.ln))
+        meas tran split_end find split at=2.55n
+        let split = split + 1.2*(time gt 2.55n)
+        meas tran t_a when split=0.12 rise=1
+        meas tran t_b when split=0.48 rise=1
+        set tend_s = "$&tend"
+        set votes_s = "$&votes"
+        set ta_s = "$&t_a"
+        set tb_s = "$&t_b"
+        set end_s = "$&split_end"
+        destroy all
+        if $tend_s < 2.59n
+          set bad = 1
+        end
+      else
+        let d = trial/$k_s
+        alter vdiff dc = $&d
+        tran 20p 25.1n
+        let tend = time[length(time)-1]
+        meas tran o1 find v(outf) at=15.02n
+        meas tran o2 find v(outf) at=20.02n
+        meas tran o3 find v(outf) at=25.02n
+        let votes = (o1 gt $vdd_v/2) + (o2 gt $vdd_v/2) + (o3 gt $vdd_v/2)
+        * An unresolved latch is forced past the thresholds at 15 ns, and its time is then
+        * extrapolated from the split it has reached.
+        let split = abs(v(xfloat.lp) - v(xfloat.ln))
+        meas tran split_end find split at=15n
+        let split = split + 1.2*(time gt 15n)
+        meas tran t_a when split=0.12 rise=1
+        meas tran t_b when split=0.48 rise=1
+        set tend_s = "$&tend"
+        set votes_s = "$&votes"
+        set ta_s = "$&t_a"
+        set tb_s = "$&t_b"
+        set end_s = "$&split_end"
+        destroy all
+        if $tend_s < 25.09n
+          set bad = 1
+        end
+      end
+      let tries = tries + 1
+      let t_now = $ta_s
+      let resolved = 1
+      let t_forced = 2.54n
+      if $floating = 1
+        let t_forced = 14.99n
+      end
+      if t_now > t_forced
+        let resolved = 0
+        let split_now = $end_s
+        if split_now < 1e-9
+          let split_now = 1e-9
+        end
+        let t_now = t_now + tau*ln(0.12/split_now)
+      end
+      if $tb_s > $ta_s
+        let tau = ($tb_s - $ta_s)/ln(4)
+      end
+      if $votes_s > 1.5
+        let hi = trial
+        let t_hi = t_now
+        let resolved_hi = resolved
+        let side = 1
+        let w_hi = 1
+        if side_prev = 1
+          let w_lo = w_lo/2
+        end
+      else
+        let lo = trial
+        let t_lo = t_now
+        let resolved_lo = resolved
+        let side = -1
+        let w_lo = 1
+        if side_prev = -1
+          let w_hi = w_hi/2
+        end
+      end
+      if side = side_prev
+        let same = same + 1
+      else
+        let same = 1
+      end
+      let side_prev = side
+      let gap = hi - lo
+
+      * next trial
+      let estimate = (lo + hi)/2
+      if t_lo > 0
+        if t_hi > 0
+          if resolved_lo*resolved_hi = 1
+            let ratio = w_lo/w_hi*exp((t_hi - t_lo)/tau)
+            let estimate = lo + (hi - lo)*ratio/(1 + ratio)
+          end
+        end
+      end
+      if near_gap > 0
+        if t_lo < 0
+          let reach = (near_time - (t_hi - t_clock))/near_tau
+          if reach < 20
+            let newton = hi - near_gap*exp(reach)
+            if newton > estimate
+              let estimate = newton
+            end
+          end
+        end
+        if t_hi < 0
+          let reach = (near_time - (t_lo - t_clock))/near_tau
+          if reach < 20
+            let newton = lo + near_gap*exp(reach)
+            if newton < estimate
+              let estimate = newton
+            end
+          end
+        end
+      end
+      if same > 2
+        let estimate = (lo + hi)/2
+      end
+      if estimate - lo > hi - estimate
+        let trial = estimate - 0.45*resolution
+      else
+        let trial = estimate + 0.45*resolution
+      end
+      if trial < lo + 0.1*resolution
+        let trial = lo + 0.1*resolution
+      end
+      if trial > hi - 0.1*resolution
+        let trial = hi - 0.1*resolution
+      end
+      if tries > 30
+        echo "search $floating at code $code did not close"
+        set bad = 1
+        break
+      end
     end
-    if $votes_s > 1.5
-      set hi_s = "$&mid"
+    if t_lo > 0
+      if t_hi > 0
+        let near_time = (t_lo + t_hi)/2 - t_clock
+        let near_gap = (hi - lo)/2
+        let near_tau = tau
+      end
+    end
+    if $floating = 0
+      let trip_driven = (lo + hi)/2
     else
-      set lo_s = "$&mid"
+      let trip_float = (lo + hi)/2
+      if abs(trip_float - lo0) lt 20u
+        set bad = 1
+      end
+      if abs(trip_float - hi0) lt 20u
+        set bad = 1
+      end
     end
   end
-  let trip_float = ($lo_s + $hi_s)/2
-  if abs(trip_float - lo) lt 20u
-    set bad = 1
-  end
-  if abs(trip_float - hi) lt 20u
-    set bad = 1
-  end
-  let shift_uv = (trip_float - $driven_s)*1e6
-  let driven_mv = $driven_s*1000
+
+  let shift_uv = (trip_float - trip_driven)*1e6
+  let driven_mv = trip_driven*1000
   let float_mv = trip_float*1000
   echo "code $code: driven $&driven_mv mV, floating $&float_mv mV, shift $&shift_uv uV"
   if $code = 256
@@ -190,7 +338,7 @@ foreach shift $shifts
   end
 end
 let worst_mv = worst/1000
-let gain_pct = 100*$shifts[2]/1000/($driven_s*1000 - driven_256)
+let gain_pct = 100*$shifts[2]/1000/(driven_mv - driven_256)
 if $bad = 0
   echo "float_shift_mv = $&worst_mv"
   echo "float_trim_gain_change_pct = $&gain_pct"

@@ -8,7 +8,7 @@ xclk_inv2_p clk_i clk_b vdda vdda sg13_lv_pmos w=4u l=0.13u ng=4 as=1.06p ad=0.7
 
 * input pair and tail
 xtail tail clk_i vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ limits the integration current
-xin_p dp inp tail vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ 1.8 um2: offset sigma 3.2 mV, 4 sigma inside the trim reach
+xin_p dp inp tail vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ 1.8 um2: a larger pair upsets the floating top plates
 xin_n dn inn tail vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ matches in_p
 
 * kickback neutralisation

@@ -14,6 +14,21 @@ The first fix tied each input to the opposite drain with a 1.8 um by 1.8 um cap_
 
 Each input now sees the opposite drain through a half-width copy of the pair (one 3 um by 0.3 um finger) with its source and drain tied. It is off while the drain is high, where it adds the same overlap as the pair, and turns on as the drain falls, as the pair's own gate-drain capacitance grows in triode. On 80 fF plates it left +2.4%, -3.4% and +3.6% of the trim's share at tt, ss_cold and ff_hot. On the real array (comp_fine_float, schematic) the shift at mid-code is 6 uV at every corner, and at code 96 it is -0.45 mV (-5.1%) at ss_cold, +0.69 mV (+5.7%) at tt and +1.67 mV (+11.0%) at ff_hot. The trim lengths were set again for the trim gain that remains.
 
+## Attempts with a larger pair
+
+A larger input pair, wanted for the offset spread, makes the shift much worse. Each figure is
+the shift at code 96 at tt (comp_fine_float, schematic).
+
+1. Pair of 12 um by 0.6 um with latch nMOS of 4 um by 0.15 um and copies of 6 um by 0.6 um
+   (half width, as now): the floating trip lay more than 3 mV above the driven one, past the
+   edge of its search bracket.
+2. The same with copies of 8 um by 0.6 um: 2.64 mV (+24% of the trim's share).
+
+A third more copy width took off only a few percent, so the copies are not the main path for a
+long pair. The likely path is the pair's gate-source capacitance, four times larger, which
+couples the tail's fall onto the plates and no longer stays equal on both sides once the inputs
+differ.
+
 ## Status
 
-Open at ff_hot and tt. The copy leaves the plates slightly under-neutralised at tt and ff_hot, and a wider copy would trade that against ss_cold. A comparator with 4 mV of its own offset keeps up to 0.44 mV of it at ff_hot.
+Open at ff_hot and tt. The copy leaves the plates slightly under-neutralised at tt and ff_hot, and a wider copy would trade that against ss_cold. A comparator with 4 mV of its own offset keeps up to 0.44 mV of it at ff_hot. The present 6 um by 0.3 um pair is kept, because a larger one trades the offset spread for a larger shift.

@@ -14,8 +14,10 @@ The tail is now 1 um wide, which limits the integration current, and each integr
 
 ## Side effect on the testbench
 
-The noise copy first ran with its clock high through every bisection transient, and each 9.5 ns transient then took about 11 s. Its clock is now raised only for the noise run.
+The noise copy first ran with its clock high through every bisection transient, and each 9.5 ns transient then took about 11 s. Its clock was then raised only for the noise run. The copy is now gone: the noise run uses the comparator under test, with its clock held high and two 1 H inductors from vdda holding dp and dn. The inductors carry no current in the transients, so the trip searches do not see them, and the estimate is unchanged (0.128 mV rms at tt, comp testbench, schematic).
 
 ## With the 9-bit trim
 
 The trim moved to lp and ln, and the fixed load on dp and dn grew from 45 to 75 fF to keep the integration time. The estimate is now 0.098, 0.128 and 0.158 mV rms at ss_cold, tt and ff_hot (comp testbench, schematic, Sparse solver). At 85 C it is still above the 0.1 mV of the noise budget. A longer integration would cut it but would take ss_cold past the 2.1 ns decision limit (1.97 ns now), so it stays open.
+
+A pair of 12 um by 0.6 um with latch nMOS of 4 um by 0.15 um lowered the estimate at ff_hot to 0.141 mV rms (comp testbench, schematic), still above 0.1 mV. That pair was not kept (see the offset spread note).
