@@ -41,6 +41,9 @@ xfine rap ran ftopp ftopn vcm su sl
 xcmpf ftopp ftopn clkf cmpf ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 vdda 0 comp_fine
 cw_rap rap 0 15f
 cw_ran ran 0 15f
+* the drawn array's extra top-plate capacitance over its schematic, as in the core
+cw_ftopp ftopp 0 39f
+cw_ftopn ftopn 0 39f
 
 * RA inputs on the coarse top plates' capacitance, switched to vcm +- half the trial offset
 * (offset code steps of 31.25 uV, 0 at code 512)

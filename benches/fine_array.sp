@@ -6,14 +6,23 @@ rcm vcm_src vcm 50
 
 * residues from the RA output common mode, through the RA's output resistance
 * Vu = -250 mV is sampled first, Vl = +150 mV next; the path is (NU, NL) = (1,1) (3,1) (7,1) ... (63,1).
+* extra_hold opens CDAC_U earlier, with the RA step, and leaves the rest of the conversion where it is.
+* residue_shift moves both residues by the same differential voltage.
 .param ra_cm={vdd-0.3}
-vrap rap_src 0 pwl(0 {ra_cm-0.125} 27.5n {ra_cm-0.125} 27.7n {ra_cm+0.075})
-vran ran_src 0 pwl(0 {ra_cm+0.125} 27.5n {ra_cm+0.125} 27.7n {ra_cm-0.075})
+.param extra_hold=0
+.param residue_shift=0
+.param rap_u={ra_cm-0.125+residue_shift/2}
+.param rap_l={ra_cm+0.075+residue_shift/2}
+.param ran_u={ra_cm+0.125-residue_shift/2}
+.param ran_l={ra_cm-0.075-residue_shift/2}
+vrap rap_src 0 pwl(0 {rap_u} {27.5n-extra_hold} {rap_u} {27.7n-extra_hold} {rap_l})
+vran ran_src 0 pwl(0 {ran_u} {27.5n-extra_hold} {ran_u} {27.7n-extra_hold} {ran_l})
 rrap rap_src rap 2k
 rran ran_src ran 2k
 
 * controls, 0.3 ns after the clock edges
-vsu su_src 0 pwl(0 0 0.3n 0 0.4n {vdd} 25.3n {vdd} 25.4n 0)
+* CDAC_U tracks from the operating point, so that a run can open it as early as 0.3 ns.
+vsu su_src 0 pwl(0 {vdd} {25.3n-extra_hold} {vdd} {25.4n-extra_hold} 0)
 vsl sl_src 0 pwl(0 0 27.8n 0 27.9n {vdd} 50.3n {vdd} 50.4n 0)
 vvsw vsw_src 0 pwl(0 {vdd} 52.8n {vdd} 52.9n 0)
 veq eq_src 0 pwl(0 {vdd} 55.3n {vdd} 55.4n 0)
@@ -60,14 +69,16 @@ xdut rap ran topp topn vcm su sl cu1 cu2 cu3 cu4 cu5 cu6 cu7 cu8 cu9 cu10 cu11 c
 + cl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vsw eq vdda 0 fine_array
 
 * fine comparator as the load, trim at mid-code
-vclk clk_src 0 pulse(0 {vdd} 2.8n 0.1n 0.1n 2.4n 5n)
+* Its clock starts at step 1, as the controller gives it. A clock running through the sampling
+* phases would kick the top plates just as CDAC_U and CDAC_L open.
+vclk clk_src 0 pulse(0 {vdd} 62.8n 0.1n 0.1n 2.4n 5n)
 rclk clk_src clk 100
 xcmp topp topn clk outp 0 0 0 0 0 0 0 0 vdda vdda 0 comp_fine
 cload outp 0 5f
 
 .control
 save topp topn
-tran 20p 90n
+tran 50p 90n
 let vd = v(topp) - v(topn)
 
 * The top differential with no parasitic is -(NU*Vu + NL*Vl)/(NU + NL). Each step's settling
@@ -112,6 +123,47 @@ if failed eq 0 and cm_end lt 1e8
   echo "fine_top_cm_v = $&cm_end"
 else
   echo "fine_array: $&failed measurements failed"
+end
+
+* CDAC_U droop
+* CDAC_U holds 25 ns longer than CDAC_L. The second run lengthens that hold by another 25 ns,
+* because shortening it would cut into CDAC_L's phase. The droop is linear in the hold at these
+* levels, so the change at the step-1 decision is the droop that a conversion sees.
+set conversion = $curplot
+let vd_step1 = 1e9
+meas tran vd_step1 find vd at=62.75n
+alterparam extra_hold=25n
+reset
+tran 50p 63n
+set longer = $curplot
+let vd_longer = v(topp) - v(topn)
+let held = 1e9
+meas tran held find vd_longer at=62.75n
+
+* step-1 sensitivity
+* The drawn array adds a fixed difference when step 1 connects, so the top-plate difference over
+* its ideal value is no sensitivity. The third run moves both residues to the step-1 threshold
+* (Vu = -200 mV, Vl = +200 mV) and takes the slope.
+alterparam extra_hold=0
+alterparam residue_shift=0.05
+reset
+tran 50p 63n
+let vd_threshold = v(topp) - v(topn)
+let centred = 1e9
+meas tran centred find vd_threshold at=62.75n
+
+let failed = {$conversion}.failed
+let vd_step1 = {$conversion}.vd_step1
+let held = {$longer}.held
+if failed eq 0 and abs(held) lt 1e8 and abs(vd_step1) lt 1e8 and abs(centred) lt 1e8
+  let slope = (vd_step1 - centred) / 0.05
+  * magnitude, input-referred; 1 LSB = (Vl - Vu) / 64
+  let fine_lsb = 0.4 / 64
+  let droop = abs(held - vd_step1) / (fine_lsb * slope)
+  echo "fine_slope_step1 = $&slope"
+  echo "u_droop_lsb = $&droop"
+else
+  echo "fine_array: CDAC_U droop not measured"
 end
 .endc
 .end

@@ -42,6 +42,9 @@ xfine rap ran ftopp ftopn vcm su sl
 xcmpf ftopp ftopn clkf cmpf ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 vdda 0 comp_fine
 cw_rap rap 0 15f
 cw_ran ran 0 15f
+* the drawn array's extra top-plate capacitance over its schematic, as in the core
+cw_ftopp ftopp 0 39f
+cw_ftopn ftopn 0 39f
 cw_topp topp 0 12f
 cw_topn topn 0 12f
 
@@ -112,7 +115,7 @@ rclks clk_s_s clk_s 50
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
-.options klu
+* Sparse, not KLU: under KLU the ss_cold run stopped with 'timestep too small' at 4.22 us
 .tran 1n 7.5u uic
 .save v(cal_valid) v(done) v(finished) v(tsw) v(clkf) v(xpos) v(ftopp) v(ftopn)
 + v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
