@@ -114,9 +114,24 @@ The interpolating array is drawn by `layout/fine_array.tcl` in Magic: both sub-a
 centre, a ring of dummy units on vss, and every unit with its own sampling switch and link, so
 each group's bottom wiring scales with its units. It passes the kit's DRC with no error and matches
 its schematic in LVS. Signoff gives an area of 18052 um2 and 1318 fF of wiring capacitance
-(extracted, the CI run), and each top plate carries 82 to 93 fF besides the two units that
-step 1 connects (fine_array bench, extracted). The picture is drawn from the GDS by
-`layout/plot_fine_array.py`.
+(extracted). The picture is drawn from the GDS by `layout/plot_fine_array.py`.
+
+`make layout` also extracts the array with `layout/extract.tcl` (flat, capacitance only) and
+reduces that netlist for simulation with `scripts/reduce_netlist.tcl`. Identical parallel
+switches become one device with `m` (not summed fingers, because the kit's fringe capacitance
+is set per finger), capacitors across one net are dropped, and every MIM unit keeps its own
+line so that each draws its own mismatch. The reduced netlist simulates as fast as the
+schematic (cal at tt: 186 against 172 CPU seconds, 300 for Magic's full netlist) and gives the
+same step-1 figures within 0.02%. signoff/fine_array.toml signs off on it.
+
+On that extraction the array does not yet work in the converter. Its control wiring couples
+unequally onto the two floating top plates (the inverted gate of the step-1 link carries
+0.157 fF to topn against 0.003 fF to topp, and other control and bottom-plate nets are as
+one-sided), so when step 1 connects the top-plate difference moves by 4.3 mV at ff_hot with
+no residue at all. With it the whole-ADC adc_dc bench at tt reads the level near negative full
+scale as 64 instead of 55. The whole-ADC and reduced benches therefore still simulate the
+schematic array, with the drawn array's extra 39 fF a side added at the level above, and the
+case is listed in `signoff/pending`.
 
 ## CPU time
 

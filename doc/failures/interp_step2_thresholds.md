@@ -24,8 +24,10 @@ smooth error that an odd compression makes, 0.3 LSB at its largest near t = 0.2 
 
 The RA was given more degeneration and a smaller pMOS share, which raised its gain at 75 mV
 from 0.92 to 0.953 of its zero-input value at tt (doc/failures/ra_linearity.md). The smooth
-error of the step-6 thresholds fell to 0.15 LSB, but the row still misses at tt with 0.573 LSB
-at threshold 48 (-0.44 at 16, -0.44 at 8). The ss_cold run stopped with "timestep too small"
+error of the step-6 thresholds fell to 0.15 LSB, but the row still missed, with 0.573 LSB at tt
+(threshold 48; -0.44 at 16 and at 8), 0.618 at ss_cold and 0.80 at ff_hot (threshold 56). The
+lower gain also raised cal_step_shift at ff_hot to 0.16 LSB and cut the RA's trim reach under
+14 mV at a crossed corner, so this sizing was withdrawn and the RA is back to the one before. The ss_cold run stopped with "timestep too small"
 at 4.22 us under KLU, and its control loop then ran on, which is why the earlier ss_cold runs
 never ended. The loop is now bounded by count and stops on a stale report.
 

@@ -91,3 +91,14 @@ little better than the -0.5 mV before. To meet it the drop must stop scaling wit
 corner. Attempt 3 did that, but it moved the drop onto the pmos Vsg, which ss_cold cannot
 afford. A fix needs either a reference current that goes as 1/R and does not follow Vsg, or a
 higher ss_cold floor for the sampling switches in the fine array.
+
+## In the converter
+
+The sizing of attempt 3 was taken into the converter and then withdrawn. It halved the
+smooth threshold error of interp (0.573 LSB at tt against 0.73), but the lower gain raised
+cal_step_shift at ff_hot from 0.06 to 0.16 LSB against 0.1, its trim reach fell to 12.4 mV
+with ss devices and bcs passives (make crossed), and the whole-ADC adc_dc and cal_steps runs
+at tt and ss_cold stopped with "timestep too small" (scratch runs, schematic). The RA is back
+to the sizing that meets its margin at 1.08 V and 85 C, and the bench keeps the asymmetry
+figure. Recovering the linearity needs the fine comparator's step-dependent trip reduced
+first, so that a lower gain costs less.
