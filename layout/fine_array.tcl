@@ -139,36 +139,41 @@ load fine_array
 drc off
 
 # Heights inside a strip, from its lower edge
-set y_line(down) 0.45
-set y_line(up) 1.05
+set y_line(down) 1.68
+set y_line(up) 2.28
 set y_tap 1.65
 set y_active 2.6
 set y_sampling(U) 3.95
 set y_sampling(L) 4.5
 set y_rail 4.75
 proc y_level {level} { return [expr {5.35 + 0.55 * $level}] }
-set strip_height [expr {[y_level [expr {$levels - 1}]] + 0.65}]
+set strip_height [expr {[y_level [expr {$levels - 1}]] + 1.7}]
+# The strip's two edges mirror each other, because the upper rows split four to three
+# between the top plates and must load them as the lower rows do.
+set y_fence [list 1.22 [expr {$strip_height - 1.22}]]
 set module_height [expr {2 * $plate + $strip_height + $row_gap}]
 set half_plate [expr {$plate / 2}]
 set array_right [expr {$columns * $pitch}]
 proc column_x {column} { return [expr {($column + 0.5) * $::pitch}] }
 
-# Across: top-plate spines in TopMetal1, then metal4 spines, then drivers
+# Across: top-plate spines in TopMetal1, then metal4 spines, then drivers. The metal4 spines
+# and the block inverters stand more than 8 um (the extraction's halo) outside the top-plate
+# spines, and the ra spines come first, so that the ra lines end before the vdda stacks.
 set spine_half 0.825
-set x_top(n) -1.275
-set x_top(p) [expr {$array_right + 1.275}]
-set x_dummy(left) -4.8
-set x_dummy(right) [expr {$array_right + 4.8}]
-set x_vdda -9.6
-set x_ra(p) -10.4
-set x_ra(n) -11.2
-set x_su -12.0
-set x_vss_left -12.8
-set x_sl [expr {$array_right + 9.6}]
-set x_vss_right [expr {$array_right + 10.4}]
+set x_top(n) -1.775
+set x_top(p) [expr {$array_right + 1.775}]
+set x_dummy(left) -5.3
+set x_dummy(right) [expr {$array_right + 5.3}]
+set x_ra(p) -11.1
+set x_ra(n) -11.9
+set x_vdda -12.7
+set x_su -13.5
+set x_vss_left -14.3
+set x_sl [expr {$array_right + 11.1}]
+set x_vss_right [expr {$array_right + 11.9}]
 set driver_pitch 2.4
-set x_driver(left) -14.8
-set x_driver(right) [expr {$array_right + 12.2}]
+set x_driver(left) -16.3
+set x_driver(right) [expr {$array_right + 13.7}]
 set x_far_left [expr {$x_driver(left) - $levels * $driver_pitch}]
 set x_far_right [expr {$x_driver(right) + $levels * $driver_pitch}]
 
@@ -378,17 +383,34 @@ for {set module 0} {$module < $modules} {incr module} {
         # Bottom-plate nodes
         R m1 [expr {$x_up + 0.125}] [expr {$y - 0.23}] [expr {$x_link - 0.155}] [expr {$y + 0.25}]
         R m1 [expr {$x_link + 0.155}] [expr {$y - 0.23}] [expr {$x_down - 0.125}] [expr {$y + 0.25}]
-        stack $x_stack(up) [expr {$y + 0.05}] 1 5
-        stack $x_stack(down) [expr {$y + 0.05}] 1 5
-        R m5 [expr {$x_stack(up) - 0.3}] [expr {$y - 0.15}] [expr {$x_stack(up) + 0.3}] [expr {$y_row(up) - 1.0}]
-        R m5 [expr {$x_stack(down) - 0.3}] [expr {$y + 0.25}] [expr {$x_stack(down) + 0.3}] [expr {$y_row(down) + 1.0}]
+        # Bottom-plate lines stay under the vss Metal4 and step up to Metal5 just outside their
+        # plate, so no band sees them. The upper one runs in Metal1 up the strip, where every
+        # track crosses it, and a floating bottom plate passes a track's edge on to its top
+        # plate. The lower plate gets an open Metal1 riser beside it, so each track sees both
+        # plates of the column alike, and both lie under vss Metal2.
+        # Via4 must keep 0.81 um from the MIM, so the stacks stand in the strip.
+        set y_stack(up) [expr {$strip + $strip_height - 0.31}]
+        set y_stack(down) [expr {$strip + 0.31}]
+        set y_shield [expr {$strip + [lindex $y_fence end]}]
+        foreach way {up down} {
+            R m1 [expr {$x_stack($way) - 0.15}] [expr {$y + 0.05}] [expr {$x_stack($way) + 0.15}] [expr {$y_shield + 0.1}]
+            R m2 [expr {$x_stack($way) - 0.25}] [expr {$strip + 3.07}] [expr {$x_stack($way) + 0.25}] [expr {$y_shield + 0.1}]
+            centred via2 $x_stack($way) $y_shield 0.1
+        }
+        R m1 [expr {$x_stack(up) - 0.15}] $y_shield [expr {$x_stack(up) + 0.15}] $y_stack(up)
+        stack $x_stack(up) $y_stack(up) 1 5
+        via via1 m1 m2 $x_stack(down) [expr {$y + 0.05}]
+        R m2 [expr {$x_stack(down) - 0.15}] $y_stack(down) [expr {$x_stack(down) + 0.15}] [expr {$y + 0.05}]
+        stack $x_stack(down) $y_stack(down) 2 5
+        R m5 [expr {$x_stack(up) - 0.3}] $y_stack(up) [expr {$x_stack(up) + 0.3}] [expr {$y_row(up) - 1.0}]
+        R m5 [expr {$x_stack(down) - 0.3}] [expr {$y_row(down) + 1.0}] [expr {$x_stack(down) + 0.3}] $y_stack(down)
 
         # Sources
         foreach {x way} [list [expr {$x_up - 0.255}] up [expr {$x_down + 0.255}] down] {
             R m1 [expr {$x - 0.13}] [expr {$strip + 2.0}] [expr {$x + 0.13}] [expr {$y - 0.1}]
             centred via1 $x [expr {$strip + 2.15}] 0.1
             set y_line_here [expr {$strip + $y_line($way)}]
-            R m2 [expr {$x - 0.15}] [expr {$y_line_here - 0.2}] [expr {$x + 0.15}] [expr {$strip + 2.3}]
+            R m2 [expr {$x - 0.15}] [expr {min($strip + 1.95, $y_line_here - 0.2)}] [expr {$x + 0.15}] [expr {max($strip + 2.3, $y_line_here + 0.2)}]
             centred via2 $x $y_line_here 0.1
         }
 
@@ -421,6 +443,36 @@ for {set module 0} {$module < $modules} {incr module} {
     }
 }
 
+# Metal4 on vss over each strip, tied to the dummy columns, and two Metal3 fences under it.
+# The upper fence keeps the link tracks from the units above, the lower one keeps the ra
+# lines from the units below. Metal4 alone leaves both coupled to the MIM plates.
+set x_shield(left) [expr {$x_ra(p) + 0.5}]
+set x_shield(right) [expr {$x_sl - 0.5}]
+for {set module 0} {$module < $modules} {incr module} {
+    set strip [expr {$module * $module_height + $plate}]
+    R m4 $x_shield(left) [expr {$strip + [lindex $y_fence 0] - 0.1}] $x_shield(right) [expr {$strip + [lindex $y_fence end] + 0.1}]
+    foreach x [list $x_dummy(left) $x_dummy(right)] {
+        centred via4 $x [expr {$strip + $strip_height / 2}] 0.1
+    }
+    foreach y $y_fence {
+        R m3 $x_shield(left) [expr {$strip + $y - 0.1}] $x_shield(right) [expr {$strip + $y + 0.1}]
+        for {set column 0} {$column <= $columns} {incr column 3} {
+            centred via3 [expr {$column * $pitch}] [expr {$strip + $y}] 0.1
+        }
+    }
+}
+
+# Metal5 on vss between each spine and the edge units of the other top plate
+for {set module 0} {$module < $modules} {incr module} {
+    set base [expr {$module * $module_height}]
+    set y_side(p) [expr {$base + $half_plate + ($module % 2 ? 0 : $plate + $strip_height)}]
+    set y_side(n) [expr {$base + $half_plate + ($module % 2 ? $plate + $strip_height : 0)}]
+    foreach side {p n} x [list [expr {[column_x 0] - $half_plate - 0.7}] [expr {[column_x [expr {$columns - 1}]] + $half_plate + 0.7}]] {
+        centred m5 $x $y_side($side) 0.4 [expr {$half_plate + 0.3}]
+        centred via4 $x $y_side($side) 0.1
+    }
+}
+
 # Dummy rows above and below, and the Metal5 that ties every dummy to vss
 for {set column 0} {$column < $columns} {incr column} {
     dummy_at [column_x $column] $y_dummy_low 0 -1
@@ -449,9 +501,9 @@ set y_out(vsw) [expr {$strip + 7.1}]
 set y_out(eq) [expr {$strip + 7.65}]
 set y_out(vcm) [expr {$strip + 8.2}]
 set y_out(sl) $y_out(su)
-set x_out(su) [inverter large_n large_p -15.0 $strip $y_block_rail $y_out(su) su]
-set x_out(vsw) [inverter small_n small_p -19.0 $strip $y_block_rail $y_out(vsw) vsw]
-set x_out(eq) [inverter small_n small_p -21.8 $strip $y_block_rail $y_out(eq) eq]
+set x_out(su) [inverter large_n large_p -16.5 $strip $y_block_rail $y_out(su) su]
+set x_out(vsw) [inverter small_n small_p -20.5 $strip $y_block_rail $y_out(vsw) vsw]
+set x_out(eq) [inverter small_n small_p -23.3 $strip $y_block_rail $y_out(eq) eq]
 set x_out(sl) [inverter large_n large_p [expr {$x_sl + 4.2}] $strip $y_block_rail $y_out(sl) sl]
 R m3 [expr {$x_out(su) - 0.2}] [expr {$y_out(su) - 0.15}] [expr {$x_su + 0.2}] [expr {$y_out(su) + 0.15}]
 centred via3 $x_su $y_out(su) 0.1
@@ -487,9 +539,20 @@ foreach {x left right gate} $top_switches {
         }
     }
 }
-R m3 [expr {$x_out(vsw) - 0.2}] [expr {$y_out(vsw) - 0.15}] [expr {[lindex $reach(vsw) end] + 0.2}] [expr {$y_out(vsw) + 0.15}]
-R m3 [expr {$x_out(eq) - 0.2}] [expr {$y_out(eq) - 0.15}] [expr {[lindex $reach(eq) end] + 0.2}] [expr {$y_out(eq) + 0.15}]
+# The vsw and eq lines reach as far right of the array as left, so both spines and both
+# TopMetal1 runs see the same length of each.
+foreach gate {vsw eq} {
+    R m3 [expr {$x_out($gate) - 0.2}] [expr {$y_out($gate) - 0.15}] [expr {$array_right - $x_out($gate) + 0.2}] [expr {$y_out($gate) + 0.15}]
+}
 R m3 [expr {[lindex $reach(vcm) 0] - 0.2}] [expr {$y_out(vcm) - 0.15}] [expr {[lindex $reach(vcm) end] + 0.2}] [expr {$y_out(vcm) + 0.15}]
+
+# Metal4 on vss over the block's control lines and under both spines. Its mirror above the
+# upper dummy row gives the top row (topp) what the block shield gives the bottom row (topn).
+set y_shield_low [expr {$y_out(su) - 0.35}]
+R m4 $x_shield(left) $y_shield_low $x_shield(right) [expr {$y_dummy_low - 0.2}]
+R m4 $x_shield(left) [expr {$y_dummy_high + 0.2}] $x_shield(right) [expr {$y_dummy_high + $y_dummy_low - $y_shield_low}]
+R m4 [expr {$x_top(n) - $spine_half - 0.7}] [expr {$y_out(su) - 0.35}] [expr {[column_x 0] - $half_plate}] [expr {$y_dummy_high + 0.3}]
+R m4 [expr {[column_x [expr {$columns - 1}]] + $half_plate}] [expr {$y_out(su) - 0.35}] [expr {$x_top(p) + $spine_half + 0.7}] [expr {$y_dummy_high + 0.3}]
 
 # TopMetal1 from each spine along the block to its switches
 R m6 [expr {$x_top(n) - $spine_half}] [expr {$y - 0.85}] [expr {$x_middle - 2.6 + 0.85}] [expr {$y + 0.85}]

@@ -113,7 +113,7 @@ The interpolating array is drawn by `layout/fine_array.tcl` in Magic: both sub-a
 (CDAC_U and CDAC_L, 63 units of 8 fF on each side) interleaved in seven modules about a common
 centre, a ring of dummy units on vss, and every unit with its own sampling switch and link, so
 each group's bottom wiring scales with its units. It passes the kit's DRC with no error and matches
-its schematic in LVS. Signoff gives an area of 18052 um2 and 1318 fF of wiring capacitance
+its schematic in LVS. Signoff gives an area of 20159 um2 and 2094 fF of wiring capacitance
 (extracted). The picture is drawn from the GDS by `layout/plot_fine_array.py`.
 
 `make layout` also extracts the array with `layout/extract.tcl` (flat, capacitance only) and
@@ -124,14 +124,17 @@ line so that each draws its own mismatch. The reduced netlist simulates as fast 
 schematic (cal at tt: 186 against 172 CPU seconds, 300 for Magic's full netlist) and gives the
 same step-1 figures within 0.02%. signoff/fine_array.toml signs off on it.
 
-On that extraction the array does not yet work in the converter. Its control wiring couples
-unequally onto the two floating top plates (the inverted gate of the step-1 link carries
-0.157 fF to topn against 0.003 fF to topp, and other control and bottom-plate nets are as
-one-sided), so when step 1 connects the top-plate difference moves by 4.3 mV at ff_hot with
-no residue at all. With it the whole-ADC adc_dc bench at tt reads the level near negative full
-scale as 64 instead of 55. The whole-ADC and reduced benches therefore still simulate the
-schematic array, with the drawn array's extra 39 fF a side added at the level above, and the
-case is listed in `signoff/pending`.
+The first drawing coupled its control wiring unequally onto the two floating top plates (the
+inverted gate of the step-1 link carried 0.157 fF to topn against 0.003 fF to topp), which
+moved the step-1 top-plate difference by 4.3 mV at ff_hot with no residue, and the whole-ADC
+adc_dc bench on it read a level 9 codes off. Every strip now lies under vss Metal4 with vss
+Metal3 fences, the bottom-plate lines run under that shield, and the halves are mirrored. The
+worst control net now differs by 0.0001 fF between the plates, and the step-1 difference at
+zero residue is 0.039, 0.111 and -0.008 mV at tt, ss_cold and ff_hot
+(doc/failures/fine_array_top_coupling.md). The shields cost a quarter of the step-1
+attenuation. The whole-ADC and reduced benches still simulate the schematic array with 39 fF a
+side added for the drawing, which now carries about 59 fF more than the schematic (listed in
+`signoff/pending`).
 
 ## CPU time
 

@@ -30,18 +30,22 @@ These are the simulator traps met while building the benches, and how each bench
   used for `.noise`, which it breaks.
 - cal_steps stays on Sparse. Under KLU its tt run stopped with "timestep too small" at
   2.526 us, in the step-3 trials where the fine comparator is clocked on floating top plates
-  with a few groups connected; the same deck on Sparse ran to the end.
+  with a few groups connected; the same deck on Sparse ran to the end. Sparse is no cure
+  everywhere: interp at ss_cold stops at 4.22 us under KLU and ran to the end on Sparse once,
+  but stopped on Sparse at ff_hot with the looser tolerances above.
+- A control-block loop that waits for the next conversion must be bounded by count and must
+  stop when a measurement comes back stale. The interp loop once ran on for over 50 minutes
+  after its transient had stopped early, appending the last record again and again.
 - A parameterised subcircuit must give its junction areas in square metres, for example
   `as={w*0.34e-6}`. The interp bench's first reference switches wrote `{w*0.34}`, which
   ngspice reads as square metres of junction, so the TEM and AUX nodes never left about
   0.5 V and every conversion returned fine code 0 or 63.
 - Most of a run's time goes into evaluating the PSP models (on the interp bench at tt, 271 of
   302 CPU seconds for 1.5 us), so the number of timepoints sets the cost. The truncation-error
-  control counts charge to `chgtol`, whose default of 1e-14 C is larger than nothing in these
-  circuits but is tight for the 8 fF units. With `abstol=1e-10 chgtol=5e-14` the seven adc_dc
-  codes were identical to those of the CI run at tt and at ss_cold. With `chgtol=3e-14` they were
-  identical too. With `chgtol=1e-13` the last level came out 56 instead of 55 at tt (identical at
-  ss_cold), so that setting was not taken. On the first 1.5 us of the interp bench at tt, the
-  accepted timepoints fell from 16830 to 12810 with 5e-14 (14050 with 3e-14, 11526 with
-  1e-13), and `abstol` alone changed nothing. A looser `reltol` (2e-4 with the same `chgtol`) moved a step-1
-  decision of that bench and was not taken either.
+  control counts charge to `chgtol`. With `abstol=1e-10 chgtol=5e-14` the seven adc_dc codes were
+  identical to those of the CI run at tt and at ss_cold, and the first 1.5 us of the interp bench
+  at tt took 12810 accepted timepoints instead of 16830 (14050 with 3e-14, 11526 with 1e-13,
+  which moved the last adc_dc level from 55 to 56 at tt; `abstol` alone changed nothing). The
+  setting was withdrawn all the same. With it, runs that had passed before stopped with
+  "timestep too small" in about a third of the cases: cal_steps at tt in a CI run, interp at
+  ss_cold and ff_hot, and adc_dc at tt on the extracted array, on KLU and on Sparse alike.
