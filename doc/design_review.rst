@@ -115,9 +115,12 @@ the schematic, unless it says otherwise.
      - At 10 to 20 CPU seconds a sample period, slow-ramp trip points made the cal bench
        alone take 22 to 44 minutes on 8 cores.
      - Trip points by bisection inside one run. Slow ramps only as make targets.
-     - CI prints the seconds of every bench run, and the README records them. The runs add up
-       to about 6.8 hours and the whole run to over an hour on 8 cores, against 4 hours and 30
-       minutes (pending).
+     - CI prints the seconds of every bench run, and the README records them. The comparator
+       benches now place each trial from the latch's regeneration time, the interp sweep fills
+       the slots that no bisection needs, and the configurations run side by side. A looser
+       charge tolerance cut the timepoints by a quarter with identical adc_dc codes, but made a
+       third of the runs stop with "timestep too small" and was withdrawn. The run is still
+       over its budget of 4 hours and 30 minutes (pending, figures in the README).
 
 A second reading of the plan and the specification raised two more cases.
 
@@ -141,7 +144,9 @@ A second reading of the plan and the specification raised two more cases.
        compression at 75 mV (DR2).
      - Own row ``ra_margin_hot_low`` runs the ra bench at 1.08 V and 85 C with each
        corner's devices: 94.5 mV (tt devices), 127.1 mV (ss) and 64.9 mV (ff) against 50 mV:
-       met. With ff devices and wcs passives it is -0.5 mV (``make crossed``, pending).
+       met. With ff devices and wcs passives it is -0.5 mV (``make crossed``, pending). A sizing with
+       more degeneration reached 5.6 mV there and 0.95 of the zero-input gain at 75 mV, but cost
+       cal_step_shift at ff_hot and trim reach at a crossed corner, and was withdrawn.
    * - DR12
      - medium
      - The RA output moves while the fine top plates float: from the lower residue to zero
@@ -177,14 +182,18 @@ from the runs that the README names.
        offset that changes from step to step never reached its figure. cal_steps put the
        step-1 trip point 0.68 LSB from the whole-array one at tt while interp reported
        0.112 LSB.
-     - The interp bench now bisects one threshold of every step (32, 16, 8, 4, 2 and 33)
-       over whole conversions, so the comparator's own trip at each step comes from its
-       decisions. The other thresholds are placed where their top-plate lines reach their
-       step's trip. Every conversion's six decisions are recorded, and the post script fails
-       the run when a decision leaves the path by 0.5 LSB or more.
+     - The interp bench bisects one threshold of every step and both of step 2 (32, 16, 48,
+       8, 4, 2 and 33) over whole conversions, so the comparator's own trip at each step comes
+       from its decisions. Every other threshold is placed where the line through its node's two
+       nearest samples reaches its step's trip. Every conversion's six decisions are recorded,
+       and the post script fails the run when a decision other than a probe's own leaves the
+       path by 0.5 LSB or more.
      - ``interp`` at every corner (reduced bench: bias, RA, fine array and both comparators,
        the coarse side as its top-plate capacitance with the TEM and AUX halves on reference
-       switches). Missed (pending): at tt a conversion at 15.5 LSB decided high on threshold 16, so that step-2 threshold lies more than 0.5 LSB low and the run fails its path check; ff_hot gives 0.954 LSB at threshold 48; the ss_cold run does not end within 40 minutes. cal_step_shift shows the comparator's trip within 0.08 LSB at every step with equal residues, so the step-2 errors come with unequal residues, where the RA's compression bends the thresholds.
+       switches). Missed (pending): 0.730 LSB at tt (threshold 48) and 0.888 at ff_hot
+       (threshold 56); the ss_cold run stops with "timestep too small" at 1.33 us, and its
+       loop now ends there instead of running on. The two bisected step-2 thresholds show the
+       comparator's memory of its previous decision (DR20).
    * - DR14
      - low
      - The RA trim search starts while nbias still charges from the 10 uA pin.
@@ -234,4 +243,43 @@ from the runs that the README names.
        the window's end, which fails the row.
      - Own rows ``cdac_sampling_order`` (top switch open before any input switch, at least
        50 ps) and ``cdac_reference_gap`` (at least 100 ps) on the cdac_coarse bench with the
-       real bootstrap. 113.8, 177.3 and 87.0 ps, and 326, 634 and 193 ps: met. The fine comparator is valid 1.97 ns after its clock at ss_cold with 0.1 mV (own row ``comp_valid_ns``, 2.1 ns): met. The fine array's worst step settling at ss_cold is 0.015 LSB (fine_array bench, extracted). CDAC_U's droop over its longer hold at ff_hot is not shown yet (pending).
+       real bootstrap. 113.8, 177.3 and 87.0 ps, and 326, 634 and 193 ps: met. The fine comparator is valid 1.97 ns after its clock at ss_cold with 0.1 mV (own row ``comp_valid_ns``, 2.1 ns): met. The fine array's worst step settling at ss_cold is 0.015 LSB (fine_array bench, extracted). CDAC_U's droop over its 25 ns longer hold is 0.0013, 0.0018 and 0.017 LSB (own row ``u_hold_droop``, 0.05 LSB, fine_array bench, extracted array): met, held open until the comparator is drawn.
+
+Two more cases came out of the runs on the drawn array and the new interp measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - DR19
+     - high
+     - The drawn fine array coupled its control and bottom-plate wiring unequally onto the two
+       floating top plates (the inverted gate of the step-1 link 0.157 fF to topn against
+       0.003 fF to topp). With both residues equal, the step-1 top-plate difference read 3.87,
+       3.43 and 4.32 mV at tt, ss_cold and ff_hot (fine_array bench, extracted), and the
+       whole-ADC adc_dc bench on that extraction read the level near negative full scale as 64
+       instead of 55.
+     - Every strip lies under vss Metal4 with vss Metal3 fences, bottom-plate lines run under
+       the shield and rise to Metal5 beside their plate, the halves are mirrored, and the
+       spines stand clear of the block's control lines.
+     - The extracted coupling table, summed by hand: the worst control net differs by
+       0.0001 fF between the plates. The fine_array bench with equal residues: 0.039, 0.111
+       and -0.008 mV (scratch runs, extracted). The shields cost a quarter of the step-1
+       attenuation (step1_attenuation, pending), and the whole-ADC benches do not yet run on
+       the extraction (pending).
+   * - DR20
+     - high
+     - The fine comparator carries part of its previous decision into the next. In interp at
+       tt the two bisected step-2 thresholds see top-plate differences of +0.112 and
+       -0.105 mV, yet the trips their bisections imply are -0.31 mV after a low step-1
+       decision and +0.46 mV after a high one: about 0.38 mV of memory, or 0.39 LSB at step 2,
+       0.23 at step 3 and 0.15 at step 4. Its tail node is not reset and recovers through the
+       input pair after each decision, so the floating plates keep moving after the clock.
+     - Not fixed. A reset of the tail node, or a preamplifier that also lets the input pair
+       grow for the offset spread (comp_offset_sigma), is the next step.
+     - ``interp`` (pending), doc/failures/interp_step2_thresholds.md.

@@ -49,18 +49,17 @@ not part of CI.
 
 Every figure below comes from one `.ci/run` on a clean clone on 2026-12-20 (the CI run:
 `signoff run signoff/adc.toml` and `signoff run signoff/fine_array.toml`). In signoff/adc.toml
-every block is simulated from its schematic. The fine array is drawn, but the whole-ADC and
-reduced benches still simulate its schematic, with the drawn array's extra top-plate load
-(39 fF a side) added at the level above, because its extracted netlist makes them 2.2 times
-slower. Only the fine_array configuration's row comes from the extracted layout. Mismatch rows
-use signoff's 20 fixed seeds at tt. No figure comes from the model, which is not built yet.
+every block is simulated from its schematic, and the fine array's top plates carry 39 fF a side
+more for its drawing. Only the fine_array configuration's rows come from the extracted layout.
+Mismatch rows use signoff's 20 fixed seeds at tt. No figure comes from the model, which is not
+built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine) | at least 56 dB | 56.98 dB | | | met |
 | analog_power (adc_sine) | at most 0.6 mW | 0.384 mW | | | met |
-| dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.645 | 0.616 | 0.478 | met |
-| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | no figure: threshold 16 lies over 0.5 LSB low | no figure: the run was stopped at 53 minutes | 0.954 (threshold 48) | missed |
+| dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.646 | 0.618 | 0.474 | met |
+| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | 0.730 (threshold 48) | no figure: "timestep too small" | 0.888 (threshold 56) | missed |
 | offset_before_cal (cal) | at most 12 mV | 0.125 mV | 0.125 mV | 0.125 mV | met |
 | offset_before_cal, worst of 20 seeds (cal) | at most 12 mV | 8.375 mV | | | met |
 | offset_after_cal (cal) | at most 1.5 mV | 0.016 mV | 0.016 mV | 0.016 mV | met |
@@ -85,22 +84,29 @@ The project's own rows:
 | ra_trim_reach (ra) | at least 14 mV | 17.18 | 16.44 | 17.17 | met |
 | ra_startup: offset 280 ns after enable against settled (ra) | at most 0.05 mV | 0.0004 | 0.0014 | 0.0018 | met |
 | cal_step_shift: trip point at each fine step against the whole array (cal_steps) | at most 0.1 LSB | 0.04 | 0.02 | 0.08 | met |
-| bootstrap_stress: largest device voltage (bootstrap) | at most 1.5 V | 1.360 | 1.258 | 1.449 | met |
-| bootstrap_stress_cold_high: the same at 1.32 V, -40 C (bootstrap) | at most 1.5 V | 1.505 | 1.509 | 1.497 | missed at tt and ss |
-| cdac_sampling_order: top switch open before the input switches (cdac_coarse) | at least 50 ps | 113.8 | 177.3 | 87.0 | met |
-| cdac_reference_gap: input switches open before a reference closes (cdac_coarse) | at least 100 ps | 326.4 | 634.0 | 192.6 | met |
-| comp_trim_step: largest fine comparator trim step (comp) | at most 0.12 mV | 0.085 | 0.068 | 0.105 | met |
-| comp_trim_monotonic: smallest step (comp) | at least 0.01 mV | 0.053 | 0.035 | 0.073 | met |
+| bootstrap_stress: largest device voltage (bootstrap) | at most 1.5 V | 1.314 | 1.218 | 1.422 | met |
+| bootstrap_stress_cold_high: the same at 1.32 V, -40 C (bootstrap) | at most 1.5 V | 1.440 | 1.457 | 1.430 | met |
+| cdac_sampling_order: top switch open before the input switches (cdac_coarse) | at least 50 ps | 119.9 | 193.8 | 89.8 | met |
+| cdac_reference_gap: input switches open before a reference closes (cdac_coarse) | at least 100 ps | 326.4 | 633.7 | 192.7 | met |
+| comp_trim_step: largest fine comparator trim step (comp) | at most 0.12 mV | 0.085 | 0.068 | 0.104 | met |
+| comp_trim_monotonic: smallest step (comp) | at least 0.01 mV | 0.054 | 0.036 | 0.074 | met |
 | comp_trim_reach (comp) | at least 14 mV | 19.73 | 14.80 | 24.67 | met |
 | comp_valid_ns: clock to valid with 0.1 mV (comp) | at most 2.1 ns | 1.22 | 1.97 | 0.96 | met |
 | comp_offset_sigma, 20 seeds (comp_fine_offset) | at most 3.5 mV | 5.17 | | | missed |
-| comp_float_shift: floating minus driven trip (comp_fine_float) | at most 0.5 mV | 0.685 | 0.451 | 1.670 | missed at tt and ff_hot |
-| step1_attenuation of the drawn array (fine_array, extracted array, schematic comparator) | at least 0.12 | 0.154 | 0.147 | 0.162 | met, but open until the comparator is drawn |
+| comp_float_shift: floating minus driven trip (comp_fine_float) | at most 0.5 mV | 0.688 | 0.457 | 1.674 | missed at tt and ff_hot |
+| step1_attenuation: slope against both residues (fine_array, extracted array, schematic comparator) | at least 0.12 | 0.051 | 0.055 | 0.049 | missed |
+| u_hold_droop: CDAC_U's droop over its longer hold (fine_array, extracted array) | at most 0.05 LSB | 0.0013 | 0.0018 | 0.017 | met, held open until the comparator is drawn |
 
-The main figure dropped from 59.39 dB in the run before to 56.98 dB. The RA now trades some
-linearity for headroom at 1.08 V and 85 C (its gain at 75 mV fell from 0.956 to 0.920 of its
-zero-input value at tt), which bends the interpolated thresholds near t = 1/4 and 3/4 and
-shows in interp at the step-2 thresholds 16 and 48.
+The bootstrap's stress at a cold high supply, which the crossed corners found, is mended: the
+NAND that enables the bottom-plate pull-down now has the later input on its output side, so
+its middle node no longer falls below ground. A more linear RA sizing was tried for interp and
+withdrawn (see below and doc/failures/ra_linearity.md).
+
+interp now bisects threshold 48 as well as one threshold of every step, and places every other
+threshold on the two samples of its node nearest to it. The two bisected step-2 thresholds
+show that the fine comparator carries about 0.38 mV of its previous decision into the next
+(DR20 in doc/design_review.rst), which moves the step-2 and step-3 thresholds by 0.2 to 0.4 LSB.
+The ss_cold run stops with "timestep too small" before its sweep ends.
 
 Everything that is not met or not built is listed in `signoff/pending` with its reason. Each
 crossed-corner figure is in `doc/crossed_corners.md`.
@@ -140,29 +146,30 @@ side added for the drawing, which now carries about 59 fF more than the schemati
 
 Each run is one ngspice thread. The seconds below are the wall time of each run in the CI run,
 from its deck being written to its log being closed, with up to eight runs sharing the eight
-cores; ngspice's own CPU report is silent in these runs (see `doc/simulation_notes.md`). One
-100 ns sample period costs about 55 s of the whole core and 13 to 24 s of the reduced benches
-(bias, RA, fine stage and comparators only).
+cores; ngspice's own CPU report is silent in these runs (see `doc/simulation_notes.md`).
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
-| interp (7.1 us, reduced) | 3 | 3198 (ss_cold, stopped by hand at 53 minutes) | 6705 |
-| cal (1.7 us, reduced; 3 corners and 20 seeds) | 23 | 291 | 6011 |
-| adc_dc (1.6 us, whole ADC) | 3 | 1075 | 3044 |
-| adc_sine (4.1 us, whole ADC) | 1 | 2525 | 2525 |
-| cal_steps (4.35 us, reduced) | 3 | 806 | 2371 |
-| comp | 3 | 523 | 1424 |
-| comp_fine_float | 3 | 377 | 1102 |
-| ra | 6 | 78 | 447 |
-| bootstrap | 6 | 79 | 432 |
-| comp_fine_offset | 20 | 15 | 242 |
-| cdac_coarse | 3 | 51 | 143 |
+| cal (1.7 us, reduced; 3 corners and 20 seeds) | 23 | 277 | 5552 |
+| interp (7.5 us, reduced; ss_cold stops early) | 3 | 1777 | 3807 |
+| adc_dc (1.6 us, whole ADC) | 3 | 1021 | 2964 |
+| adc_sine (4.1 us, whole ADC) | 1 | 2383 | 2383 |
+| cal_steps (4.35 us, reduced) | 3 | 730 | 2118 |
+| comp_fine_float | 3 | 250 | 691 |
+| planted fault ra_trim_polarity (cal) | 3 | 236 | 668 |
+| comp | 3 | 230 | 502 |
+| bootstrap | 6 | 68 | 361 |
+| ra | 6 | 78 | 357 |
+| fine_array (fine_array configuration, extracted) | 3 | 76 | 226 |
+| comp_fine_offset | 20 | 9 | 123 |
+| cdac_coarse | 3 | 35 | 100 |
 
-The runs add up to 24447 s, about 6.8 hours, against the 4 hours aimed at, and interp at
-ss_cold and adc_sine each run longer than the 30 minutes allowed for one run. The interp bench
-now stops at 40 minutes, so its ss_cold run ends as a time-out (listed in `signoff/pending`).
-The planted faults rerun cal at the three corners, and the fine_array configuration adds its
-DRC, LVS, extraction and three runs of its bench. `.ci/run` prints these figures for every run.
+The 80 runs add up to 19852 s, about 5.5 hours, against the 4 hours aimed at, and the whole
+`.ci/run` took 54.8 minutes against 30. adc_sine alone runs 40 minutes, longer than the 30
+allowed for one run. The comparator benches now cost a third of what they did (comp from 1424
+to 502 s), and the two configurations run side by side. A looser charge tolerance that cut
+the timepoints by a quarter was withdrawn after it made runs stop with "timestep too small".
+`.ci/run` prints these figures for every run.
 
 ## Layout of the project
 
