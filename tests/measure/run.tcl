@@ -1,22 +1,7 @@
 # Tests of the bench measurements: known answers, worst picks in both orders, bad input.
 source [file join [file dirname [info script]] .. .. scripts measure.tcl]
 
-set passed 0
-set failed 0
-
-proc check {ok what} {
-  global passed failed
-  if {$ok} {
-    incr passed
-  } else {
-    incr failed
-    puts "FAIL $what"
-  }
-}
-
-proc fails {script what} {
-  check [catch {uplevel 1 $script}] "$what must fail"
-}
+source [file join [file dirname [info script]] .. harness.tcl]
 
 proc near {a b tolerance} {
   expr {abs($a - $b) <= $tolerance}
@@ -220,5 +205,4 @@ fails {measure::read_records [file join $case_dir levels_two_fields.txt] 3} "rec
 fails {measure::read_records [file join $case_dir garbled_codes.txt] 2} "a garbled record of two fields"
 fails {measure::read_records [file join $case_dir no_such_record.txt] 2} "a missing record of records"
 
-puts "measure: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish measure

@@ -1,22 +1,7 @@
 # Tests of the netlist reduction: small netlists with known answers, and bad input.
 source [file join [file dirname [info script]] .. .. scripts reduce_netlist.tcl]
 
-set passed 0
-set failed 0
-
-proc check {ok what} {
-  global passed failed
-  if {$ok} {
-    incr passed
-  } else {
-    incr failed
-    puts "FAIL $what"
-  }
-}
-
-proc fails {script what} {
-  check [catch {uplevel 1 $script}] "$what must fail"
-}
+source [file join [file dirname [info script]] .. harness.tcl]
 
 proc reduced {text {extra {}}} {
   reduce::plain_nodes [reduce::reduce [reduce::parse $text] $extra]
@@ -131,5 +116,4 @@ fails {reduce::parse ".subckt cell a b\nC0 a b 1f"} "a .subckt with no .ends"
 fails {reduce::parse "C0 a b 1f\n.subckt cell a b\n.ends"} "an element outside the .subckt"
 fails {reduce::parse ".subckt cell a\n.subckt inner a\n.ends\n.ends"} "a nested .subckt"
 
-puts "reduce: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish reduce
