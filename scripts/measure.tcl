@@ -143,25 +143,6 @@ proc measure::worst_abs {values} {
   return [list $worst $signed]
 }
 
-# Least-squares straight line through {x y} pairs: {slope intercept}.
-proc measure::line_fit {points} {
-  set count [llength $points]
-  set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-  foreach point $points {
-    lassign $point x y
-    set sx [expr {$sx + $x}]
-    set sy [expr {$sy + $y}]
-    set sxx [expr {$sxx + $x * $x}]
-    set sxy [expr {$sxy + $x * $y}]
-  }
-  set denominator [expr {$count * $sxx - $sx * $sx}]
-  if {$count < 2 || abs($denominator) < 1e-18} {
-    error "line fit needs two distinct points"
-  }
-  set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
-  return [list $slope [expr {($sy - $slope * $sx) / $count}]]
-}
-
 # Reads a record of numeric lines with exactly 'fields' numbers each.
 proc measure::read_records {path fields} {
   if {![file readable $path]} {
