@@ -160,7 +160,9 @@ if failed eq 0 and abs(held) lt 1e8 and abs(vd_step1) lt 1e8 and abs(centred) lt
   * magnitude, input-referred; 1 LSB = (Vl - Vu) / 64
   let fine_lsb = 0.4 / 64
   let droop = abs(held - vd_step1) / (fine_lsb * slope)
+  let centre_mv = centred * 1000
   echo "fine_slope_step1 = $&slope"
+  echo "fine_step1_centre_mv = $&centre_mv"
   echo "u_droop_lsb = $&droop"
 else
   echo "fine_array: CDAC_U droop not measured"

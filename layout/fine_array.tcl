@@ -473,6 +473,43 @@ for {set module 0} {$module < $modules} {incr module} {
     }
 }
 
+# Metal5 on vss between every CDAC_U bottom plate and a CDAC_L one. CDAC_U holds while CDAC_L
+# samples, so a CDAC_L plate beside a CDAC_U one kicks it by a part of Vl - Vu, and the step-1
+# decision moves with the residues. A row gap that needs it is screened across the whole row,
+# and a column gap runs from the row gap below its module to the row gap above.
+proc sub_array {module column} { return [lindex $::owner($module,$column) 0] }
+proc gap_y {gap} { return [expr {$gap * $::module_height - $::row_gap / 2}] }
+set x_guard(left) [expr {[column_x 0] - $half_plate - 0.7}]
+set x_guard(right) [expr {[column_x [expr {$columns - 1}]] + $half_plate + 0.7}]
+set column_gaps {}
+for {set module 0} {$module < $modules} {incr module} {
+    for {set column 0} {$column < $columns - 1} {incr column} {
+        if {[sub_array $module $column] ne [sub_array $module [expr {$column + 1}]]} {
+            lappend column_gaps $module [expr {($column + 1) * $pitch}]
+            set screened($module) 1
+            set screened([expr {$module + 1}]) 1
+        }
+    }
+}
+for {set gap 1} {$gap < $modules} {incr gap} {
+    for {set column 0} {$column < $columns} {incr column} {
+        if {[sub_array [expr {$gap - 1}] $column] ne [sub_array $gap $column]} { set screened($gap) 1 }
+    }
+}
+foreach gap [array names screened] {
+    set y [gap_y $gap]
+    R m5 $x_guard(left) [expr {$y - 0.1}] $x_guard(right) [expr {$y + 0.1}]
+    foreach side {left right} {
+        centred m5 $x_guard($side) $y 0.4 [expr {$row_gap / 2 + 0.3}]
+        centred via4 $x_guard($side) $y 0.1
+    }
+}
+foreach {module x} $column_gaps {
+    set base [expr {$module * $module_height}]
+    R m5 [expr {$x - 0.1}] [gap_y $module] [expr {$x + 0.1}] [expr {$base + $plate + 0.3}]
+    R m5 [expr {$x - 0.1}] [expr {$base + $plate + $strip_height - 0.3}] [expr {$x + 0.1}] [gap_y [expr {$module + 1}]]
+}
+
 # Dummy rows above and below, and the Metal5 that ties every dummy to vss
 for {set column 0} {$column < $columns} {incr column} {
     dummy_at [column_x $column] $y_dummy_low 0 -1

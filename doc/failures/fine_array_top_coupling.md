@@ -121,5 +121,7 @@ DRC and LVS pass, and the planted fault still fails LVS.
 Open at ss_cold, and the step-1 attenuation is a quarter lower than before. With residues
 of -200 and +200 mV, where the ideal step-1 difference is also 0, the testbench reads -0.19,
 -0.11 and -0.23 mV at tt, ss_cold and ff_hot (3.08 mV at ss_cold before), so a part that
-follows the residues is left. The later steps at zero residue read -1.41 to -0.01 mV at
+follows the residues is left. That part came from CDAC_L plates beside held CDAC_U plates, not
+from the row loads of attempt 7, and vss Metal5 between the two sub-arrays' plates has since
+taken it to under 0.01 mV and the zero-residue figure to 0.016, 0.037 and -0.005 mV. The later steps at zero residue read -1.41 to -0.01 mV at
 ff_hot (4.32 to 6.66 mV before), which this note does not cover.
