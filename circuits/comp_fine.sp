@@ -32,9 +32,14 @@ xrst_dn dn clk_i vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 xrst_lp lp clk_i vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ resets latch and trim load in 1 ns
 xrst_ln ln clk_i vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ matches rst_lp
 
+* equaliser
+* The 2.5 ns low phase left dp and dn 0.28 mV apart at tt, in the sign of the previous decision,
+* so they are shorted while clk is low.
+xeq_d dp clk_i dn vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * integration load
-xload_dp vss dp vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  $ 75 fF MOS load: integration time sets the noise
-xload_dn vss dn vss vss sg13_lv_nmos w=5u l=1u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u  $ matches load_dp
+xload_dp vss dp vss vss sg13_lv_nmos w=4.5u l=1u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u  $ 68 fF MOS load: integration time sets the noise, valid time at ss_cold caps it
+xload_dn vss dn vss vss sg13_lv_nmos w=4.5u l=1u ng=2 as=1.53p ad=0.855p ps=10.36u pd=5.26u  $ matches load_dp
 
 * SR latch
 * lp and ln see the same inverter load whatever the held state, to avoid hysteresis.

@@ -32,3 +32,7 @@ differ.
 ## Status
 
 Open at ff_hot and tt. The copy leaves the plates slightly under-neutralised at tt and ff_hot, and a wider copy would trade that against ss_cold. A comparator with 4 mV of its own offset keeps up to 0.44 mV of it at ff_hot. The present 6 um by 0.3 um pair is kept, because a larger one trades the offset spread for a larger shift.
+
+With the dp/dn equaliser and the integration load cut to 68 fF (see the decision memory note)
+the shift at code 96 is 0.713 mV at tt and 1.758 mV at ff_hot, still 5.7% and 11.1% of the
+trim's share (comp_fine_float, scratch runs cf3_floatF_tt and cf3_floatF_ff_hot, schematic).

@@ -21,3 +21,7 @@ The noise copy first ran with its clock high through every bisection transient, 
 The trim moved to lp and ln, and the fixed load on dp and dn grew from 45 to 75 fF to keep the integration time. The estimate is now 0.098, 0.128 and 0.158 mV rms at ss_cold, tt and ff_hot (comp testbench, schematic, Sparse solver). At 85 C it is still above the 0.1 mV of the noise budget. A longer integration would cut it but would take ss_cold past the 2.1 ns decision limit (1.97 ns now), so it stays open.
 
 A pair of 12 um by 0.6 um with latch nMOS of 4 um by 0.15 um lowered the estimate at ff_hot to 0.141 mV rms (comp testbench, schematic), still above 0.1 mV. That pair was not kept (see the offset spread note).
+
+With the dp/dn equaliser and the integration load cut to 68 fF (see the decision memory note)
+the estimate is 0.0999 mV rms at ss_cold and 0.1615 mV rms at ff_hot, 85 C (comp testbench,
+scratch runs cf3_compD_ss_cold and cf3_compF_ff_hot, schematic).
