@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] measure.tcl]
 
 set records [measure::read_records [file join $env(SIGNOFF_DIR) conversions.txt] 10]
-set errors [measure::interp_decisions $records 0.125]
+set errors [measure::interp_decisions $records 0.125 2.0]
 set mean 0.0
 dict for {threshold error} $errors { set mean [expr {$mean + $error}] }
 set mean [expr {$mean / [dict size $errors]}]

@@ -225,8 +225,10 @@ proc measure::window_trip {trip low high step} {
 # its six decisions, step 1 first, with top-plate difference v1 ... v6 at the six steps; t is
 # the threshold it bisected (0 for a sweep conversion) and dx its offset in 1/16 LSB. Step k
 # decides threshold T_k on the path that the decisions before it took. A decision that
-# differs from the ideal one for x by 0.5 LSB or more has left the path, and fails; a probe's
-# decision on its own bisected threshold is what the bisection measures and is exempt.
+# differs by 0.5 LSB or more from the one that T_k's place gives has left the path, and fails.
+# That place is the bisected one where T_k was bisected (the window's edge if its probes all
+# decided alike), and the ideal one elsewhere; a probe's decision on its own bisected threshold
+# is what the bisection measures and is exempt.
 # A bisected threshold lies midway between its closest probes decided low and high, no more
 # than 'width' LSB apart, and gives its step's comparator trip: the top-plate difference
 # there. A bisection whose probes all decided alike lies beyond its window, and its error is
@@ -234,9 +236,7 @@ proc measure::window_trip {trip low high step} {
 # top-plate difference of its own node reaches its step's trip, on the line through the two
 # samples of that node nearest to it; a node with one sample takes its step's mean local
 # slope. Returns a dict of threshold -> error in LSB.
-proc measure::interp_decisions {records width {window 1.0}} {
-  set nodes [dict create]
-  set probes [dict create]
+proc measure::interp_decisions {records width window} {
   foreach record $records {
     if {[llength $record] != 10} {
       error "conversion record '$record' is not {t dx f x v1 ... v6}"
@@ -250,16 +250,58 @@ proc measure::interp_decisions {records width {window 1.0}} {
     if {$t != round($t) || $f != round($f) || $t < 0 || $t > 63 || $f < 0 || $f > 63} {
       error "conversion record '$record' is out of range"
     }
+  }
+
+  # where each bisection closed, from its probes' decisions on their own threshold
+  set places [dict create]
+  set own [dict create]
+  foreach record $records {
+    lassign $record t dx f x
+    set t [expr {int(round($t))}]
+    if {$t == 0} {
+      continue
+    }
+    set decision [expr {(int(round($f)) >> (6 - [measure::fine_step $t])) & 1}]
+    dict lappend own $t [list $x $decision]
+  }
+  dict for {threshold samples} $own {
+    set below {}
+    set above {}
+    foreach sample $samples {
+      lassign $sample x decision
+      if {$decision} {
+        if {$above eq "" || $x < $above} { set above $x }
+      } elseif {$below eq "" || $x > $below} {
+        set below $x
+      }
+    }
+    if {$below eq ""} {
+      dict set places $threshold [expr {$threshold - $window}]
+    } elseif {$above eq ""} {
+      dict set places $threshold [expr {$threshold + $window}]
+    } elseif {$above > $below} {
+      dict set places $threshold [expr {($below + $above) / 2.0}]
+    }
+  }
+
+  set nodes [dict create]
+  set probes [dict create]
+  foreach record $records {
+    lassign $record t dx f x
     set t [expr {int(round($t))}]
     set f [expr {int(round($f))}]
     set threshold 32
     for {set k 1} {$k <= 6} {incr k} {
       set decision [expr {($f >> (6 - $k)) & 1}]
-      set ideal [expr {$x >= $threshold}]
+      set place $threshold
+      if {[dict exists $places $threshold]} {
+        set place [dict get $places $threshold]
+      }
+      set expected [expr {$x >= $place}]
       set sample [list $x [lindex $record [expr {3 + $k}]] $decision]
       if {$t == $threshold} {
         dict lappend probes $threshold $sample
-      } elseif {$decision != $ideal && abs($x - $threshold) >= 0.5} {
+      } elseif {$decision != $expected && abs($x - $place) >= 0.5} {
         error "the conversion at $x LSB decided [expr {$decision ? {high} : {low}}] on threshold $threshold at step $k: its decisions left the path"
       }
       dict lappend nodes $threshold $sample

@@ -3,7 +3,7 @@
 // 6): each conversion's input sits at a probe position and the fine code it returns says
 // whether the probe lies above the threshold. A code arrives after the next conversion has
 // sampled, so two chains take turns and each result steers its chain's probe two conversions
-// later. Each bisection starts from +-1 LSB and closes at 1/8 LSB. The odd positions 1, 3, ...
+// later. Each bisection starts from +-2 LSB and closes at 1/8 LSB. The odd positions 1, 3, ...
 // 63 and 31.5 are swept once each, in the slots that no bisection needs. Positions are in
 // 1/16 LSB.
 module interp_search #(
@@ -76,8 +76,8 @@ module interp_search #(
   always_ff @(posedge clk_bit or negedge rst_n) begin
     if (!rst_n) begin
       index[0] <= '0; index[1] <= '0;
-      lo[0] <= -7'sd16; lo[1] <= -7'sd16;
-      hi[0] <= 7'sd16;  hi[1] <= 7'sd16;
+      lo[0] <= -7'sd32; lo[1] <= -7'sd32;
+      hi[0] <= 7'sd32;  hi[1] <= 7'sd32;
       chain_done[0] <= 1'b0; chain_done[1] <= 1'b0;
       swept <= '0;
       fly_valid <= '0;
@@ -130,8 +130,8 @@ module interp_search #(
           lo[c] <= new_lo;
           hi[c] <= new_hi;
           if (new_hi - new_lo <= 7'sd2) begin
-            lo[c] <= -7'sd16;
-            hi[c] <= 7'sd16;
+            lo[c] <= -7'sd32;
+            hi[c] <= 7'sd32;
             if (index[c] == last(c)) chain_done[c] <= 1'b1;
             else                  index[c] <= index[c] + 1'b1;
           end

@@ -113,11 +113,11 @@ proc convert {model t dx x} {
   }
   return [concat [list $t $dx $f $x] $values]
 }
-proc interp_run {model} {
+proc interp_run {model {reach 32}} {
   set records {}
   foreach t {32 16 48 8 4 2 33} {
-    set low -16
-    set high 16
+    set low [expr {-$reach}]
+    set high $reach
     while {$high - $low > 2} {
       set dx [expr {($low + $high) >> 1}]
       set record [convert $model $t $dx [expr {$t + $dx / 16.0}]]
@@ -137,13 +137,13 @@ proc expected {model t} {
   return [expr {[apply $array_error $t] + [lindex $trips [expr {$k - 1}]] / $slope}]
 }
 set clean [list {0 0 0 0 0 0} {{t} {expr {0.0}}}]
-set errors [measure::interp_decisions [interp_run $clean] 0.125]
+set errors [measure::interp_decisions [interp_run $clean] 0.125 2.0]
 check [expr {[dict size $errors] == 63}] "63 thresholds placed ([dict size $errors])"
 set all_near 1
 dict for {t e} $errors { if {abs($e) > 0.0625 + 1e-9} { set all_near 0 } }
 check $all_near "ideal thresholds within 1/16 LSB"
 set model [list {0.3e-3 0.1e-3 0.0 -0.2e-3 0.0 0.5e-3} {{t} {expr {$t == 24 ? 0.2 : ($t == 47 ? -0.15 : 0.0)}}}]
-set errors [measure::interp_decisions [interp_run $model] 0.125]
+set errors [measure::interp_decisions [interp_run $model] 0.125 2.0]
 set worst 0.0
 set worst_at 0
 dict for {t e} $errors {
@@ -153,33 +153,40 @@ dict for {t e} $errors {
 check [expr {$worst <= 0.0625 + 1e-9}] "step trips and array errors recovered (worst miss $worst LSB at $worst_at)"
 check [expr {abs([dict get $errors 32] - 0.3) <= 0.0625 + 1e-9 && abs([dict get $errors 48] - 0.05) <= 0.0625 + 1e-9}] "a step-1 trip of 0.3 mV moves threshold 32 by 0.3 LSB and 48 by 0.05 LSB"
 check [expr {abs([dict get $errors 24] - 0.2) <= 0.0625 + 1e-9 && abs([dict get $errors 47] - (-0.15 + 0.5 / 32)) <= 0.0625 + 1e-9}] "array errors keep their signs"
-set single [measure::interp_decisions [interp_run [list {0.2e-3 0 0 0 0 0} {{t} {expr {0.0}}}]] 0.125]
-set doubled [measure::interp_decisions [interp_run [list {0.4e-3 0 0 0 0 0} {{t} {expr {0.0}}}]] 0.125]
+set single [measure::interp_decisions [interp_run [list {0.2e-3 0 0 0 0 0} {{t} {expr {0.0}}}]] 0.125 2.0]
+set doubled [measure::interp_decisions [interp_run [list {0.4e-3 0 0 0 0 0} {{t} {expr {0.0}}}]] 0.125 2.0]
 check [expr {[dict get $doubled 32] - [dict get $single 32] > 0.1}] "twice the step-1 trip reads larger"
 set records [interp_run $model]
-check [expr {[dict size [measure::interp_decisions [lreverse $records] 0.125]] == 63}] "records in either order"
-fails {measure::interp_decisions [lrange $records 4 end] 0.125} "no bisected threshold at step 1"
+check [expr {[dict size [measure::interp_decisions [lreverse $records] 0.125 2.0]] == 63}] "records in either order"
+fails {measure::interp_decisions [lrange $records 5 end] 0.125 2.0} "no bisected threshold at step 1"
 set bent [list {0.3e-3 0.1e-3 0.0 -0.2e-3 0.0 0.5e-3} {{t} {expr {$t == 24 ? 0.2 : ($t == 47 ? -0.15 : 0.0)}}} 0.02]
-set errors [measure::interp_decisions [interp_run $bent] 0.125]
+set errors [measure::interp_decisions [interp_run $bent] 0.125 2.0]
 set worst 0.0
 dict for {t e} $errors { set worst [expr {max($worst, abs($e - [expected $bent $t]))}] }
 # the line through the samples at T - 1 and T + 1 keeps the bend there, 0.02 LSB
 check [expr {$worst <= 0.0625 + 0.02 + 1e-9}] "thresholds placed on a bent top-plate difference (worst miss $worst LSB)"
-set high [measure::interp_decisions [interp_run [list {0 0 0 0 0 0} {{t} {expr {$t == 16 ? 0.97 : 0.0}}}]] 0.125]
-set low [measure::interp_decisions [interp_run [list {0 0 0 0 0 0} {{t} {expr {$t == 48 ? -0.97 : 0.0}}}]] 0.125]
+# brackets of +-1 LSB whose last probes fall short of shifts of 0.97 LSB
+set high [measure::interp_decisions [interp_run [list {0 0 0 0 0 0} {{t} {expr {$t == 16 ? 0.97 : 0.0}}}] 16] 0.125 1.0]
+set low [measure::interp_decisions [interp_run [list {0 0 0 0 0 0} {{t} {expr {$t == 48 ? -0.97 : 0.0}}}] 16] 0.125 1.0]
 check [expr {[dict get $high 16] == 1.0 && [dict get $low 48] == -1.0 && abs([dict get $high 48]) < 0.07}] "bisections beyond their windows read as the windows' edges, with their signs"
-fails {measure::interp_decisions [lmap record $records {expr {[lindex $record 0] == 8 ? [lreplace $record 0 0 0] : $record}}] 0.125} "no bisected threshold at step 3"
-fails {measure::interp_decisions [linsert $records 0 {0 0 0 40.0 0 0 0 0 0 0}] 0.125} "a decision left the path"
-fails {measure::interp_decisions [lreplace $records 0 0 {32 0 x 32.0 0 0 0 0 0 0}] 0.125} "a garbled record"
-fails {measure::interp_decisions [lreplace $records 0 0 {32 0 40 32.0}] 0.125} "a short record"
-fails {measure::interp_decisions $records 0.05} "brackets wider than asked"
+# a step-1 threshold 0.9 LSB low: the sweep at 31.5 decides high, on the bisected place's path
+set low32 [list {0 0 0 0 0 0} {{t} {expr {$t == 32 ? -0.9 : 0.0}}}]
+set shifted [interp_run $low32]
+set errors [measure::interp_decisions $shifted 0.125 2.0]
+check [expr {abs([dict get $errors 32] + 0.9) <= 0.0625 + 1e-9}] "a threshold 0.9 LSB low is bisected, not taken off the path ([dict get $errors 32])"
+fails {measure::interp_decisions [linsert $shifted 0 [convert [list {1 0 0 0 0 0} {{t} {expr {0.0}}}] 0 0 31.9]] 0.125 2.0} "a decision 0.8 LSB from the bisected place left the path"
+fails {measure::interp_decisions [lmap record $records {expr {[lindex $record 0] == 8 ? [lreplace $record 0 0 0] : $record}}] 0.125 2.0} "no bisected threshold at step 3"
+fails {measure::interp_decisions [linsert $records 0 {0 0 0 40.0 0 0 0 0 0 0}] 0.125 2.0} "a decision left the path"
+fails {measure::interp_decisions [lreplace $records 0 0 {32 0 x 32.0 0 0 0 0 0 0}] 0.125 2.0} "a garbled record"
+fails {measure::interp_decisions [lreplace $records 0 0 {32 0 40 32.0}] 0.125 2.0} "a short record"
+fails {measure::interp_decisions $records 0.05 2.0} "brackets wider than asked"
 set falling {}
 foreach record $records {
   set row [lrange $record 0 3]
   foreach v [lrange $record 4 end] { lappend row [expr {-$v}] }
   lappend falling $row
 }
-fails {measure::interp_decisions $falling 0.125} "a top-plate difference of the wrong sign"
+fails {measure::interp_decisions $falling 0.125 2.0} "a top-plate difference of the wrong sign"
 
 # trip-search records: in order with rising times; stale, missing or garbled reports fail
 set trips [measure::phase_trips {{1 1.1e-6 -0.0012} {2 1.5e-6 0.0031} {3 1.9e-6 -4.5e-5}} 3]

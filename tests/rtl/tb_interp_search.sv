@@ -1,6 +1,6 @@
 // The interp bench's search against an ideal fine stage with known thresholds: one threshold
-// of every step and both of step 2 bracketed to 1/8 LSB in two interleaved chains, and the
-// sweep positions in the free slots.
+// of every step and both of step 2 bracketed to 1/8 LSB in two interleaved chains, threshold 16
+// 1.3 LSB below its place, and the sweep positions in the free slots.
 `timescale 1ns/1ps
 module tb_interp_search;
 
@@ -39,7 +39,7 @@ module tb_interp_search;
   initial begin
     real x;
     for (int t = 1; t < 64; t++) begin
-      threshold[t] = t + 0.37 + ((t % 5) - 2) * 0.09 + (t == 32 ? 0.21 : 0.0) - (t == 4 ? 0.3 : 0.0);
+      threshold[t] = t + 0.37 + ((t % 5) - 2) * 0.09 + (t == 32 ? 0.21 : 0.0) - (t == 4 ? 0.3 : 0.0) - (t == 16 ? 1.6 : 0.0);
       lo[t] = -1.0e9; hi[t] = 1.0e9;
     end
     #12 rst_n = 1'b1;
@@ -96,8 +96,10 @@ module tb_interp_search;
 
   int targets [7] = '{32, 16, 48, 8, 4, 2, 33};
 
+  int at_finish = 0;
   initial begin
     wait (finished);
+    at_finish = conversions;
     repeat (80) @(posedge clk_bit);
     foreach (targets[i]) begin
       int t;
@@ -108,7 +110,8 @@ module tb_interp_search;
     check(swept.size() == 33 && swept[0] == 1.0 && swept[31] == 63.0 && swept[32] == 31.5,
           $sformatf("sweep of 33 positions (%0d, first %f, last %f)", swept.size(),
                     swept.size() ? swept[0] : -1.0, swept.size() ? swept[swept.size() - 1] : -1.0));
-    check(conversions <= 64, $sformatf("search and sweep took %0d conversions", conversions));
+    // the bench's transient holds 70 conversions after calibration
+    check(at_finish <= 68, $sformatf("search and sweep took %0d conversions", at_finish));
     $display("interp_search: %0d passed, %0d failed", passed, failed);
     $finish;
   end
