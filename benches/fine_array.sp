@@ -68,6 +68,11 @@ rcu16 cu16_src cu16 100
 xdut rap ran topp topn vcm su sl cu1 cu2 cu3 cu4 cu5 cu6 cu7 cu8 cu9 cu10 cu11 cu12 cu13 cu14 cu15 cu16
 + cl1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vsw eq vdda 0 fine_array
 
+* RA output short, closed as the vcm switches open, as the RA does in a conversion
+vshort shortb_src 0 pwl(0 {vdd} 52.85n {vdd} 52.95n 0)
+rshort shortb_src shortb 100
+xshort rap shortb ran vdda sg13_lv_pmos w=12u l=0.13u ng=4 as=1.53p ad=1.53p ps=16.1u pd=16.1u
+
 * fine comparator as the load, trim at mid-code
 * Its clock starts at step 1, as the controller gives it. A clock running through the sampling
 * phases would kick the top plates just as CDAC_U and CDAC_L open.
