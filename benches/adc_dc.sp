@@ -15,8 +15,7 @@ rdcp vinp_s vinp 50
 rdcn vinn_s vinn 50
 
 * clk_s edges at 800, 900, ... 1400 ns, after calibration has ended
-vclkb clk_bit_s 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-rclkb clk_bit_s clk_bit 50
+.include benches/clock.inc
 vclks clk_s_s 0 pwl(0 0 800n 0 800.05n {vddd} 850n {vddd} 850.05n 0 900n 0 900.05n {vddd} 950n {vddd}
 + 950.05n 0 1000n 0 1000.05n {vddd} 1050n {vddd} 1050.05n 0 1100n 0 1100.05n {vddd} 1150n {vddd} 1150.05n 0
 + 1200n 0 1200.05n {vddd} 1250n {vddd} 1250.05n 0 1300n 0 1300.05n {vddd} 1350n {vddd} 1350.05n 0

@@ -11,8 +11,7 @@ rsinp vinp_s vinp 50
 rsinn vinn_s vinn 50
 
 * clocks in step: clk_s rises on a falling edge of clk_bit
-vclkb clk_bit_s 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-rclkb clk_bit_s clk_bit 50
+.include benches/clock.inc
 vclks clk_s_s 0 pulse(0 {vddd} 100n 50p 50p 49.95n 100n)
 rclks clk_s_s clk_s 50
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})

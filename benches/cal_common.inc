@@ -2,7 +2,7 @@
 * calibration, then bisections of the whole-array trip point by benches/logic/trip_search.sv
 
 * controller and trip search through d_cosim, 0.3 ns clock-to-output, 100 ps edges
-abr_in [clk_bit clk_s en cmpf steps] [d_clk_bit d_clk_s d_en d_cmpf d_steps] bridge_in
+abr_in [clk_s en cmpf steps] [d_clk_s d_en d_cmpf d_steps] bridge_in
 .model bridge_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=20p fall_delay=20p)
 actrl [d_clk_bit d_clk_s d_en d_cmpf d_steps]
 + [d_cu16 d_cu15 d_cu14 d_cu13 d_cu12 d_cu11 d_cu10 d_cu9 d_cu8 d_cu7 d_cu6 d_cu5 d_cu4 d_cu3 d_cu2 d_cu1
@@ -41,9 +41,6 @@ xfine rap ran ftopp ftopn vcm su sl
 xcmpf ftopp ftopn clkf cmpf ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 vdda 0 comp_fine
 cw_rap rap 0 15f
 cw_ran ran 0 15f
-* the drawn array's extra top-plate capacitance over its schematic, as in the core
-cw_ftopp ftopp 0 39f
-cw_ftopn ftopn 0 39f
 
 * RA inputs on the coarse top plates' capacitance, switched to vcm +- half the trial offset
 * (offset code steps of 31.25 uV, 0 at code 512)
@@ -66,8 +63,7 @@ xn y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bench_inverter
 
 * clk_s held low: no conversion starts, the trip search owns the fine stage
-vclkb clk_bit_s 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-rclkb clk_bit_s clk_bit 50
+.include benches/clock.inc
 vclks clk_s 0 0
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50

@@ -1,6 +1,6 @@
 * sar_ctrl through d_cosim (model sar_ctrl, given by the deck), with its bridges: 100 ps edges
 * The shim wires each vector MSB first, so the node lists below follow the wrapper's bit order.
-aclkin [clk_bit clk_s en cmpc cmpf] [d_clk_bit d_clk_s d_en d_cmpc d_cmpf] bridge_in
+aclkin [clk_s en cmpc cmpf] [d_clk_s d_en d_cmpc d_cmpf] bridge_in
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p)
 
 actrl [d_clk_bit d_clk_s d_en d_cmpc d_cmpf]

@@ -7,7 +7,7 @@
 .include benches/supplies.inc
 
 * controller and search through d_cosim, 0.3 ns clock-to-output, 100 ps edges
-abr_in [clk_bit clk_s en cmpc cmpf] [d_clk_bit d_clk_s d_en d_cmpc d_cmpf] bridge_in
+abr_in [clk_s en cmpc cmpf] [d_clk_s d_en d_cmpc d_cmpf] bridge_in
 .model bridge_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=20p fall_delay=20p)
 actrl [d_clk_bit d_clk_s d_en d_cmpc d_cmpf]
 + [d_cu16 d_cu15 d_cu14 d_cu13 d_cu12 d_cu11 d_cu10 d_cu9 d_cu8 d_cu7 d_cu6 d_cu5 d_cu4 d_cu3 d_cu2 d_cu1
@@ -42,9 +42,6 @@ xfine rap ran ftopp ftopn vcm su sl
 xcmpf ftopp ftopn clkf cmpf ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 vdda 0 comp_fine
 cw_rap rap 0 15f
 cw_ran ran 0 15f
-* the drawn array's extra top-plate capacitance over its schematic, as in the core
-cw_ftopp ftopp 0 39f
-cw_ftopn ftopn 0 39f
 cw_topp topp 0 12f
 cw_topn topn 0 12f
 
@@ -60,9 +57,10 @@ xtopswn topn tswb vcm vdda sg13_lv_pmos w=12u l=0.25u ng=4 as=3.18p ad=2.28p ps=
 * residue: the bottoms of the other 30 units step once the top plates are held, by
 * (16 - x) * 1.6667 mV differential for a fine position x in LSB (stim = 16 x). With the AUX
 * and TEM steps that puts the upper residue 64 - x LSB above zero, so fine code x lies at x.
-bstim xpos 0 v = ((v(st10) > {vddd/2}) * 1024 + (v(st9) > {vddd/2}) * 512 + (v(st8) > {vddd/2}) * 256
-+ + (v(st7) > {vddd/2}) * 128 + (v(st6) > {vddd/2}) * 64 + (v(st5) > {vddd/2}) * 32 + (v(st4) > {vddd/2}) * 16
-+ + (v(st3) > {vddd/2}) * 8 + (v(st2) > {vddd/2}) * 4 + (v(st1) > {vddd/2}) * 2 + (v(st0) > {vddd/2})) / 16
+* The bits are weighted linearly, not through a threshold, so the stimulus ramps with the bridge
+* edges instead of jumping within a step.
+bstim xpos 0 v = (v(st10) * 1024 + v(st9) * 512 + v(st8) * 256 + v(st7) * 128 + v(st6) * 64
++ + v(st5) * 32 + v(st4) * 16 + v(st3) * 8 + v(st2) * 4 + v(st1) * 2 + v(st0)) / (16 * {vddd})
 binp_s binp_s 0 v = 0.6 + 0.5 * (16 - v(xpos)) * 0.1 / 60
 binn_s binn_s 0 v = 0.6 - 0.5 * (16 - v(xpos)) * 0.1 / 60
 rinp binp_s binp 100
@@ -108,15 +106,14 @@ xn out g vrefn vss sg13_lv_nmos w={w_n} l=0.13u as={w_n*0.34e-6} ad={w_n*0.34e-6
 .ends bench_refswitch
 
 * clocks in step; conversions every 100 ns from 800 ns, after calibration has ended
-vclkb clk_bit_s 0 pulse(0 {vddd} 2.5n 50p 50p 2.45n 5n)
-rclkb clk_bit_s clk_bit 50
+.include benches/clock.inc
 vclks clk_s_s 0 pulse(0 {vddd} 800n 50p 50p 49.95n 100n)
 rclks clk_s_s clk_s 50
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
 .options klu
-.tran 1n 7.5u uic
+.tran 1n 7.8u uic
 .save v(cal_valid) v(done) v(finished) v(tsw) v(clkf) v(xpos) v(ftopp) v(ftopn)
 + v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 + v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(dx6) v(dx5) v(dx4) v(dx3) v(dx2) v(dx1) v(dx0)
@@ -128,7 +125,7 @@ rusage totaltime
 shell rm -f conversions.txt
 
 * the search and the sweep end well inside the run
-meas tran searched find v(finished) at=7.49u
+meas tran searched find v(finished) at=7.79u
 echo "search_finished = $&searched"
 
 * every conversion after calibration, in order: its sample, its six steps and its report
@@ -140,7 +137,7 @@ let t_done = t_cal
 let t_last = t_cal
 * at most 70 conversions fit; a stale t_done means the run ended early, and the run fails on its log
 while n le 70
-  if t_done + 120n gt 7.5u
+  if t_done + 120n gt 7.8u
     break
   end
   meas tran t_done when v(done)=0.5 rise=$&n from=$&t_cal

@@ -31,9 +31,5 @@ cw_ran ran vss 15f
 cw_gatep gatep vss 4f
 cw_gaten gaten vss 4f
 cw_nbias nbias vss 8f
-* the drawn fine array's top plates carry 39 fF more than its schematic (extracted at tt: 90 fF
-* against 51 fF); it stands here while the whole-ADC benches simulate the schematic array
-cw_ftopp ftopp vss 39f
-cw_ftopn ftopn vss 39f
 cw_pbias pbias vss 8f
 .ends adc_core

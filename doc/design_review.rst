@@ -274,12 +274,16 @@ Two more cases came out of the runs on the drawn array and the new interp measur
        the extraction (pending).
    * - DR20
      - high
-     - The fine comparator carries part of its previous decision into the next. In interp at
-       tt the two bisected step-2 thresholds see top-plate differences of +0.112 and
-       -0.105 mV, yet the trips their bisections imply are -0.31 mV after a low step-1
-       decision and +0.46 mV after a high one: about 0.38 mV of memory, or 0.39 LSB at step 2,
-       0.23 at step 3 and 0.15 at step 4. Its tail node is not reset and recovers through the
-       input pair after each decision, so the floating plates keep moving after the clock.
-     - Not fixed. A reset of the tail node, or a preamplifier that also lets the input pair
-       grow for the offset spread (comp_offset_sigma), is the next step.
-     - ``interp`` (pending), doc/failures/interp_step2_thresholds.md.
+     - In interp at tt the two bisected step-2 thresholds see top-plate differences of
+       +0.112 and -0.105 mV, yet the trips their bisections imply are -0.31 mV after a low
+       step-1 decision and +0.46 mV after a high one. This was read as a memory of the fine
+       comparator's previous decision. Measured on its own (``comp_fine_memory``), the
+       comparator carried at most 0.056 mV: dp and dn were still 0.28 mV apart at the next
+       clock, in the sign of the last decision. At ss_cold a decision on a 50 uV input is
+       still open when the controller samples it, which leaves the previous one in the SR latch.
+     - A pMOS now equalises dp and dn while the clock is low, and the integration load is
+       68 fF instead of 75 fF to keep clock to valid under 2.1 ns at ss_cold. The comparator
+       alone cannot account for the interp spread. That spread follows the RA's compression
+       and the step-2 weights (doc/failures/interp_step2_thresholds.md, attempt 3).
+     - Own row ``comp_memory``, at most 0.05 mV: 0.000, 0.114 and 0.003 mV (tt, ss_cold,
+       ff_hot), missed at ss_cold (pending, doc/failures/comp_memory.md). ``interp`` (pending).

@@ -49,3 +49,22 @@ These are the simulator traps met while building the benches, and how each bench
   setting was withdrawn all the same. With it, runs that had passed before stopped with
   "timestep too small" in about a third of the cases: cal_steps at tt in a CI run, interp at
   ss_cold and ff_hot, and adc_dc at tt on the extracted array, on KLU and on Sparse alike.
+- The bit clock is an event clock (`d_osc` in benches/clock.inc) straight onto the controller's
+  clock input, not an analog pulse through a bridge. Nothing analog hangs on that pin, and the
+  pulse's corners were breakpoints, four every 5 ns, each restarting the integration with a small
+  step. On the cal bench at tt the accepted timepoints fell from 16071 to 9481 with the same
+  trims and trip points. The event edges sit 45 ps after the pulse's start, where the bridge put
+  them within about 55 ps. On adc_dc the seven codes were identical at tt and ss_cold. On interp
+  at tt 65 of the 66 conversions decided alike. The one that differed was a bisection probe of
+  threshold 48 at 48.625 LSB, an eighth of an LSB from the threshold, which moved that figure
+  from 0.730 to 0.607 LSB. d_cosim now and then reports "XSPICE time is behind vtime" when a
+  step that followed a clock event is rejected. The controller's outputs keep their 0.3 ns
+  delay from the event, and no input event is lost, which d_cosim would report as well.
+- The integration method is trapezoidal (`method=trap`), not Gear. With the event clock, the cal
+  bench at tt took 7496 accepted timepoints instead of 9481. On adc_dc the codes were identical
+  to Gear's at tt and ss_cold, and each run took about 560 s instead of 711 s (two runs at a
+  time on a shared machine; 969 s in the last CI run). On interp at tt every top-plate difference
+  agreed within 5 uV and the figure was 0.738 LSB against 0.730, with one probe of threshold 8
+  at 7.5 LSB deciding the other way.
+- interp's stimulus weights the controller's bits linearly instead of through a threshold, so
+  the residue ramps with the bridge edge instead of jumping within a step.
