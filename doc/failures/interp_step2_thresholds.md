@@ -31,16 +31,26 @@ lower gain also raised cal_step_shift at ff_hot to 0.16 LSB and cut the RA's tri
 at 4.22 us under KLU, and its control loop then ran on, which is why the earlier ss_cold runs
 never ended. The loop is now bounded by count and stops on a stale report.
 
+## Attempt 3: the comparator's memory, and the drawn array
+
+The two bisected step-2 thresholds had looked like a memory of about 0.38 mV in the fine
+comparator. Measured on its own on floating plates (comp_fine_memory), the comparator carried
+at most 0.056 mV, left on dp and dn by a reset too short for them. A pMOS now equalises them
+in reset, which takes the figure to zero at tt (doc/failures/comp_memory.md). So the comparator
+was not the carrier. The bench now runs on the extracted array, and there the step-1 threshold
+lay about 1 LSB low at tt (0.987 LSB at threshold 32 with bisections widened to 2 LSB). The
+fine_array bench traced that to CDAC_L plates kicking the held CDAC_U plates beside them, and
+vss screens between them centred step 1 (doc/failures/fine_array_step1_balance.md). With both,
+interp reads 0.425 LSB at tt (threshold 16), 0.963 at ss_cold (threshold 32) and 0.362 at
+ff_hot (threshold 56), against 0.4 (scratch runs of the interp bench on the extracted array).
+
 ## What remains
 
-The two bisected step-2 thresholds tell the cause. At threshold 16 the top-plate difference
-is +0.112 mV and at 48 it is -0.105 mV (tt), nearly symmetric, yet the comparator's trip that
-their bisections imply is -0.31 mV after a low step-1 decision and +0.46 mV after a high one.
-The fine comparator therefore carries about 0.38 mV of memory of its previous decision into
-the next. Referred to the input through each step's sensitivity (0.55, 0.99, 1.66 and 2.5 mV a
-LSB at steps 1 to 4) this is 0.39 LSB at step 2, 0.23 at step 3 and 0.15 at step 4, which
-matches the step offsets seen. The likely carrier is the comparator's tail node, which is not
-reset and recovers through the input pair after each decision, so that the floating top
-plates keep creeping after the clock (doc/failures/fine_kickback.md). The memory also makes a
-single trip per step wrong for the thresholds that are placed rather than bisected, because
-their paths differ.
+At x = 32, where the two residues are equal and opposite, the step-1 top-plate difference is
++0.12 mV at tt and +0.26 mV at ss_cold, which is 0.4 and 0.85 LSB at a step-1 slope of
+0.3 mV a LSB, while the comparator trips within 0.02 mV of zero. The fine_array bench, which now
+closes the RA output short as a conversion does, puts about 0.05 mV of it on the RA lines:
+rap and ran couple unequally onto the held plates when the short collapses them. The rest comes
+with the real RA and is not yet traced. An odd compression of the RA of its measured size
+(0.92 of its incremental gain at 75 mV) also moves thresholds 16 and 48 by about 0.3 LSB in
+opposite directions, which is the pattern left at tt.
