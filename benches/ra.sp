@@ -59,7 +59,7 @@ rconn conn_s conn 100
 .csparam vsup = {vdd}
 
 .control
-save outp outn inp inn xfine.bl1p xfine.bl1n xfine.bl16p xfine.bl16n ibias i(vdda)
+save outp outn inp inn ibias i(vdda)
 save @n.xdut.xm1.nsg13_lv_nmos[vdss] @n.xdut.xm2.nsg13_lv_nmos[vdss] xdut.sp xdut.sn
 
 * DC transfer
@@ -169,19 +169,18 @@ echo "startup_offset_error_mv = $&serr"
 
 * settling: 2L steps from the opposite residue to +1.5L, -1.5L, +2L and -2L,
 * each sampled 22.5 ns after the step and compared with the operating point there
+* The RA outputs are read, because the extracted array keeps no group nets. The bottom plates
+* follow them through their switches with time constants under 0.1 ns.
 alterparam vbase = 0
 alterparam vpre = -0.025
 alterparam vpost = 0.075
 reset
 tran 100p 30n 0 20p
-let e1 = v(xfine.bl1p) - v(xfine.bl1n)
-let e16 = v(xfine.bl16p) - v(xfine.bl16n)
-meas tran a1 find e1 at=24.5n
-meas tran a16 find e16 at=24.5n
-meas tran a6 find e16 at=6n
-meas tran a15 find e16 at=15n
+let settle = v(outp) - v(outn)
+meas tran a1 find settle at=24.5n
+meas tran a6 find settle at=6n
+meas tran a15 find settle at=15n
 set p1 = "$&a1"
-set p16 = "$&a16"
 set p6 = "$&a6"
 set p15 = "$&a15"
 alter vdiff dc=0.075
@@ -189,10 +188,6 @@ op
 let fin = v(outp) - v(outn)
 let gl = dc1.g[175]
 let err1 = abs($p1 - fin) / gl * 1000
-let err16 = abs($p16 - fin) / gl * 1000
-if err16 gt err1
-  let err1 = err16
-end
 let tau1 = 9 / ln(abs($p6 - fin) / abs($p15 - fin))
 echo "settle +1.5L: $&err1 mV, tau $&tau1 ns"
 set err1 = "$&err1"
@@ -202,14 +197,11 @@ alterparam vpre = 0.025
 alterparam vpost = -0.075
 reset
 tran 100p 30n 0 20p
-let e1 = v(xfine.bl1p) - v(xfine.bl1n)
-let e16 = v(xfine.bl16p) - v(xfine.bl16n)
-meas tran b1 find e1 at=24.5n
-meas tran b16 find e16 at=24.5n
-meas tran b6 find e16 at=6n
-meas tran b15 find e16 at=15n
+let settle = v(outp) - v(outn)
+meas tran b1 find settle at=24.5n
+meas tran b6 find settle at=6n
+meas tran b15 find settle at=15n
 set p1 = "$&b1"
-set p16 = "$&b16"
 set p6 = "$&b6"
 set p15 = "$&b15"
 alter vdiff dc=-0.075
@@ -217,9 +209,6 @@ op
 let fin = v(outp) - v(outn)
 let gl = dc1.g[25]
 let err2 = abs($p1 - fin) / gl * 1000
-if abs($p16 - fin) / gl * 1000 gt err2
-  let err2 = abs($p16 - fin) / gl * 1000
-end
 let tau2 = 9 / ln(abs($p6 - fin) / abs($p15 - fin))
 echo "settle -1.5L: $&err2 mV, tau $&tau2 ns"
 set err2 = "$&err2"
@@ -229,14 +218,11 @@ alterparam vpre = 0
 alterparam vpost = 0.1
 reset
 tran 100p 30n 0 20p
-let e1 = v(xfine.bl1p) - v(xfine.bl1n)
-let e16 = v(xfine.bl16p) - v(xfine.bl16n)
-meas tran c1 find e1 at=24.5n
-meas tran c16 find e16 at=24.5n
-meas tran c6 find e16 at=6n
-meas tran c15 find e16 at=15n
+let settle = v(outp) - v(outn)
+meas tran c1 find settle at=24.5n
+meas tran c6 find settle at=6n
+meas tran c15 find settle at=15n
 set p1 = "$&c1"
-set p16 = "$&c16"
 set p6 = "$&c6"
 set p15 = "$&c15"
 alter vdiff dc=0.1
@@ -244,9 +230,6 @@ op
 let fin = v(outp) - v(outn)
 let gl = dc1.g[200]
 let err3 = abs($p1 - fin) / gl * 1000
-if abs($p16 - fin) / gl * 1000 gt err3
-  let err3 = abs($p16 - fin) / gl * 1000
-end
 let tau3 = 9 / ln(abs($p6 - fin) / abs($p15 - fin))
 echo "settle +2L: $&err3 mV, tau $&tau3 ns"
 set err3 = "$&err3"
@@ -255,14 +238,11 @@ set tau3 = "$&tau3"
 alterparam vpost = -0.1
 reset
 tran 100p 30n 0 20p
-let e1 = v(xfine.bl1p) - v(xfine.bl1n)
-let e16 = v(xfine.bl16p) - v(xfine.bl16n)
-meas tran d1 find e1 at=24.5n
-meas tran d16 find e16 at=24.5n
-meas tran d6 find e16 at=6n
-meas tran d15 find e16 at=15n
+let settle = v(outp) - v(outn)
+meas tran d1 find settle at=24.5n
+meas tran d6 find settle at=6n
+meas tran d15 find settle at=15n
 set p1 = "$&d1"
-set p16 = "$&d16"
 set p6 = "$&d6"
 set p15 = "$&d15"
 alter vdiff dc=-0.1
@@ -270,9 +250,6 @@ op
 let fin = v(outp) - v(outn)
 let gl = dc1.g[0]
 let err4 = abs($p1 - fin) / gl * 1000
-if abs($p16 - fin) / gl * 1000 gt err4
-  let err4 = abs($p16 - fin) / gl * 1000
-end
 let tau4 = 9 / ln(abs($p6 - fin) / abs($p15 - fin))
 echo "settle -2L: $&err4 mV, tau $&tau4 ns"
 set err4 = "$&err4"

@@ -269,9 +269,25 @@ Two more cases came out of the runs on the drawn array and the new interp measur
        spines stand clear of the block's control lines.
      - The extracted coupling table, summed by hand: the worst control net differs by
        0.0001 fF between the plates. The fine_array bench with equal residues: 0.039, 0.111
-       and -0.008 mV (scratch runs, extracted). The shields cost a quarter of the step-1
-       attenuation (step1_attenuation, pending), and the whole-ADC benches do not yet run on
-       the extraction (pending).
+       and -0.008 mV (scratch runs, extracted), 0.016, 0.037 and -0.005 mV after the screens
+       of DR21. The shields cost a quarter of the step-1 attenuation (step1_attenuation,
+       pending). The whole-ADC and reduced benches now run on the extraction.
+   * - DR21
+     - high
+     - On the extracted array the step-1 decision moved with the residues: with residues of
+       -200 and +200 mV, where it must be zero, the step-1 top-plate difference read -0.187,
+       -0.113 and -0.233 mV (fine_array bench), and interp on the extraction put threshold 32
+       about 1 LSB low at tt. CDAC_L plates, which swing when CDAC_L starts to sample, kicked
+       the held CDAC_U plates beside them (0.56 fF from cu1's lower plate). The RA output
+       short, which collapses rap and ran as the vcm switches open, couples unequally onto the
+       held plates as well.
+     - A 0.2 um vss Metal5 line runs along every row gap where a CDAC_U plate faces a CDAC_L
+       one, and across the column gaps of module 3, mirrored like the placement. The RA lines
+       are not yet balanced.
+     - Own row ``step1_centre`` in signoff/fine_array.toml, at most 0.03 mV either way. Without
+       the RA short -0.007, 0.002 and -0.003 mV; the bench now closes the short as a conversion
+       does and reads 0.052, 0.049 and 0.044 mV, missed (pending,
+       doc/failures/fine_array_step1_balance.md).
    * - DR20
      - high
      - In interp at tt the two bisected step-2 thresholds see top-plate differences of

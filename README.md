@@ -97,16 +97,14 @@ The project's own rows:
 | step1_attenuation: slope against both residues (fine_array, extracted array, schematic comparator) | at least 0.12 | 0.051 | 0.055 | 0.049 | missed |
 | u_hold_droop: CDAC_U's droop over its longer hold (fine_array, extracted array) | at most 0.05 LSB | 0.0013 | 0.0018 | 0.017 | met, held open until the comparator is drawn |
 
-The bootstrap's stress at a cold high supply, which the crossed corners found, is mended: the
-NAND that enables the bottom-plate pull-down now has the later input on its output side, so
-its middle node no longer falls below ground. A more linear RA sizing was tried for interp and
-withdrawn (see below and doc/failures/ra_linearity.md).
-
-interp now bisects threshold 48 as well as one threshold of every step, and places every other
-threshold on the two samples of its node nearest to it. The two bisected step-2 thresholds
-show that the fine comparator carries about 0.38 mV of its previous decision into the next
-(DR20 in doc/design_review.rst), which moves the step-2 and step-3 thresholds by 0.2 to 0.4 LSB.
-The ss_cold run stops with "timestep too small" before its sweep ends.
+The fine comparator now equalises dp and dn in reset, which removed the memory of its previous
+decision that its own bench (comp_fine_memory) found at tt. That memory was too small to explain
+the interp misses. The step-1 error that remained came from the drawn array, where CDAC_L
+plates kicked the held CDAC_U plates beside them, and vss screens between them mend it (DR21 in
+doc/design_review.rst). interp now bisects over 2 LSB, so a threshold that far off still gives
+a figure. Its misses at tt and ss_cold lie at step 1 and 2. With equal and opposite residues the
+step-1 top-plate difference is 0.12 to 0.26 mV off zero, partly from the RA output short coupling
+onto the held plates (doc/failures/interp_step2_thresholds.md).
 
 Everything that is not met or not built is listed in `signoff/pending` with its reason. Each
 crossed-corner figure is in `doc/crossed_corners.md`.
@@ -119,7 +117,7 @@ The interpolating array is drawn by `layout/fine_array.tcl` in Magic: both sub-a
 (CDAC_U and CDAC_L, 63 units of 8 fF on each side) interleaved in seven modules about a common
 centre, a ring of dummy units on vss, and every unit with its own sampling switch and link, so
 each group's bottom wiring scales with its units. It passes the kit's DRC with no error and matches
-its schematic in LVS. Signoff gives an area of 20159 um2 and 2094 fF of wiring capacitance
+its schematic in LVS. Signoff gives an area of 20159 um2 and 2148 fF of wiring capacitance
 (extracted). The picture is drawn from the GDS by `layout/plot_fine_array.py`.
 
 `make layout` also extracts the array with `layout/extract.tcl` (flat, capacitance only) and
@@ -134,13 +132,16 @@ The first drawing coupled its control wiring unequally onto the two floating top
 inverted gate of the step-1 link carried 0.157 fF to topn against 0.003 fF to topp), which
 moved the step-1 top-plate difference by 4.3 mV at ff_hot with no residue, and the whole-ADC
 adc_dc bench on it read a level 9 codes off. Every strip now lies under vss Metal4 with vss
-Metal3 fences, the bottom-plate lines run under that shield, and the halves are mirrored. The
-worst control net now differs by 0.0001 fF between the plates, and the step-1 difference at
-zero residue is 0.039, 0.111 and -0.008 mV at tt, ss_cold and ff_hot
-(doc/failures/fine_array_top_coupling.md). The shields cost a quarter of the step-1
-attenuation. The whole-ADC and reduced benches still simulate the schematic array with 39 fF a
-side added for the drawing, which now carries about 59 fF more than the schematic (listed in
-`signoff/pending`).
+Metal3 fences, the bottom-plate lines run under that shield, and the halves are mirrored
+(doc/failures/fine_array_top_coupling.md). Then the step-1 decision still moved with the
+residues, because CDAC_L plates that start to sample kick the held CDAC_U plates beside them.
+A vss Metal5 line now runs in every gap where a CDAC_U plate faces a CDAC_L one
+(doc/failures/fine_array_step1_balance.md). The step-1 difference is 0.016, 0.037 and
+-0.005 mV at tt, ss_cold and ff_hot with no residue, and -0.007, 0.002 and -0.003 mV with
+residues of -200 and +200 mV before the RA output short closes (scratch runs of the fine_array
+bench on the extraction). The screens and shields cost about a third of the step-1
+attenuation. Every bench of signoff/adc.toml that contains the fine array now simulates this
+extraction.
 
 ## CPU time
 
