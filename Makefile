@@ -79,7 +79,7 @@ test-measure:
 # the main job: the whole ADC on transistors converting a sine record at the typical corner
 SINE_RUN := $(BUILD)/signoff/adc.sim.adc_sine/spec/adc_sine/tt
 
-sine: cosim
+sine: cosim layout
 	signoff sim signoff/adc.toml adc_sine --corner tt --samples 0
 	@echo "codes (sample code):"
 	@cat $(SINE_RUN)/codes.txt

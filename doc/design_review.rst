@@ -119,8 +119,13 @@ the schematic, unless it says otherwise.
        benches now place each trial from the latch's regeneration time, the interp sweep fills
        the slots that no bisection needs, and the configurations run side by side. A looser
        charge tolerance cut the timepoints by a quarter with identical adc_dc codes, but made a
-       third of the runs stop with "timestep too small" and was withdrawn. The run is still
-       over its budget of 4 hours and 30 minutes (pending, figures in the README).
+       third of the runs stop with "timestep too small" and was withdrawn. The bit clock is now
+       an event clock at the controller's input, whose analog pulse had set four breakpoints a
+       cycle, and the integration is trapezoidal; together they cut about 40% of the
+       timepoints with identical adc_dc codes (doc/simulation_notes.md). Signoff starts the
+       benches in the order of the rows they carry, so interp starts after the 23 cal runs.
+       The run is still over its budget of 4 hours and 30 minutes (pending, figures in the
+       README).
 
 A second reading of the plan and the specification raised two more cases.
 
@@ -243,7 +248,7 @@ from the runs that the README names.
        the window's end, which fails the row.
      - Own rows ``cdac_sampling_order`` (top switch open before any input switch, at least
        50 ps) and ``cdac_reference_gap`` (at least 100 ps) on the cdac_coarse bench with the
-       real bootstrap. 113.8, 177.3 and 87.0 ps, and 326, 634 and 193 ps: met. The fine comparator is valid 1.97 ns after its clock at ss_cold with 0.1 mV (own row ``comp_valid_ns``, 2.1 ns): met. The fine array's worst step settling at ss_cold is 0.015 LSB (fine_array bench, extracted). CDAC_U's droop over its 25 ns longer hold is 0.0013, 0.0018 and 0.017 LSB (own row ``u_hold_droop``, 0.05 LSB, fine_array bench, extracted array): met, held open until the comparator is drawn.
+       real bootstrap. 113.8, 177.3 and 87.0 ps, and 326, 634 and 193 ps: met. The fine comparator is valid 2.07 ns after its clock at ss_cold with 0.1 mV (own row ``comp_valid_ns``, 2.1 ns): met; the 1.97 ns before the dp/dn equaliser was helped by the previous decision's residue. The fine array's worst step settling at ss_cold is 0.015 LSB (fine_array bench, extracted). CDAC_U's droop over its 25 ns longer hold is 0.0014, 0.0019 and 0.014 LSB (own row ``u_hold_droop``, 0.05 LSB, fine_array bench, extracted array): met, held open until the comparator is drawn.
 
 Two more cases came out of the runs on the drawn array and the new interp measurement.
 

@@ -30,7 +30,7 @@ make test
 The first line builds the controller for ngspice and converts a 32-point -1 dBFS sine at the
 typical corner with every analog block on transistors. It prints the calibration time, the
 SNDR and the analog power, and leaves the 32 codes in
-`build/signoff/adc.sim.adc_sine/spec/adc_sine/tt/codes.txt`. It takes about 40 minutes of one
+`build/signoff/adc.sim.adc_sine/spec/adc_sine/tt/codes.txt`. It takes about 25 minutes of one
 core. The second line runs the self-checking RTL tests (Icarus) and the tests of the
 measurement scripts, and ends with `N passed, N failed` lines.
 
@@ -47,22 +47,22 @@ not part of CI.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-20 (the CI run:
-`signoff run signoff/adc.toml` and `signoff run signoff/fine_array.toml`). In signoff/adc.toml
-every block is simulated from its schematic, and the fine array's top plates carry 39 fF a side
-more for its drawing. Only the fine_array configuration's rows come from the extracted layout.
-Mismatch rows use signoff's 20 fixed seeds at tt. No figure comes from the model, which is not
-built yet.
+Every figure below comes from one `.ci/run` on a clean clone of commit 8c77433 on 2026-12-20
+(the CI run: `signoff run signoff/adc.toml` and `signoff run signoff/fine_array.toml`). Every
+block is simulated from its schematic except the fine array, which every bench that contains it
+simulates from its extracted layout (Magic, capacitance only, reduced by
+`scripts/reduce_netlist.tcl`). Mismatch rows use signoff's 20 fixed seeds at tt. No figure comes
+from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine) | at least 56 dB | 56.98 dB | | | met |
-| analog_power (adc_sine) | at most 0.6 mW | 0.384 mW | | | met |
-| dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.646 | 0.618 | 0.474 | met |
-| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | 0.730 (threshold 48) | no figure: "timestep too small" | 0.888 (threshold 56) | missed |
-| offset_before_cal (cal) | at most 12 mV | 0.125 mV | 0.125 mV | 0.125 mV | met |
-| offset_before_cal, worst of 20 seeds (cal) | at most 12 mV | 8.375 mV | | | met |
-| offset_after_cal (cal) | at most 1.5 mV | 0.016 mV | 0.016 mV | 0.016 mV | met |
+| main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine) | at least 56 dB | 57.04 dB | | | met |
+| analog_power (adc_sine) | at most 0.6 mW | 0.396 mW | | | met |
+| dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.492 | 0.760 | 0.756 | met |
+| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | 0.425 (threshold 16) | 0.963 (threshold 32) | 0.362 (threshold 56) | missed at tt and ss_cold |
+| offset_before_cal (cal) | at most 12 mV | 0.125 mV | 0.125 mV | 0.375 mV | met |
+| offset_before_cal, worst of 20 seeds (cal) | at most 12 mV | 9.625 mV | | | met |
+| offset_after_cal (cal) | at most 1.5 mV | 0.203 mV | 0.047 mV | 0.422 mV | met |
 | offset_after_cal, worst of 20 seeds (cal) | at most 1.5 mV | 0.578 mV | | | met |
 | cal_time (cal) | at most 8 periods | 7.28 | 7.28 | 7.28 | met |
 | ra_gain_50mv (ra) | at least 0.8 | 0.971 | 0.965 | 0.972 | met |
@@ -71,8 +71,8 @@ built yet.
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built |
 
 The trip points of the cal bench are bisected to 31.25 uV after calibration and to 0.25 mV
-with the trims at mid-code, so the corners without mismatch read 0.016 and 0.125 mV, half a
-last step.
+with the trims at mid-code. The residue after calibration at the corners is now set by the
+comparator trim's last step and the RA trim's 1.14 mV step, not by chance near mid-code.
 
 The project's own rows:
 
@@ -80,22 +80,24 @@ The project's own rows:
 |---|---|---|---|---|---|
 | ra_margin: pair Vds - Vdsat over +-2L (ra) | at least 50 mV | 253.6 | 214.0 | 294.3 | met |
 | ra_margin_hot_low: the same at 1.08 V, 85 C (ra) | at least 50 mV | 94.5 | 127.1 | 64.9 | met |
-| ra_settling: error 22.5 ns after 2L steps to +-1.5L and +-2L (ra) | at most 0.16 mV | 0.033 | 0.125 | 0.056 | met |
+| ra_settling: error 22.5 ns after 2L steps to +-1.5L and +-2L, drawn array as load (ra) | at most 0.16 mV | 0.495 | 1.095 | 0.204 | missed |
 | ra_trim_reach (ra) | at least 14 mV | 17.18 | 16.44 | 17.17 | met |
-| ra_startup: offset 280 ns after enable against settled (ra) | at most 0.05 mV | 0.0004 | 0.0014 | 0.0018 | met |
-| cal_step_shift: trip point at each fine step against the whole array (cal_steps) | at most 0.1 LSB | 0.04 | 0.02 | 0.08 | met |
-| bootstrap_stress: largest device voltage (bootstrap) | at most 1.5 V | 1.314 | 1.218 | 1.422 | met |
-| bootstrap_stress_cold_high: the same at 1.32 V, -40 C (bootstrap) | at most 1.5 V | 1.440 | 1.457 | 1.430 | met |
-| cdac_sampling_order: top switch open before the input switches (cdac_coarse) | at least 50 ps | 119.9 | 193.8 | 89.8 | met |
-| cdac_reference_gap: input switches open before a reference closes (cdac_coarse) | at least 100 ps | 326.4 | 633.7 | 192.7 | met |
-| comp_trim_step: largest fine comparator trim step (comp) | at most 0.12 mV | 0.085 | 0.068 | 0.104 | met |
-| comp_trim_monotonic: smallest step (comp) | at least 0.01 mV | 0.054 | 0.036 | 0.074 | met |
-| comp_trim_reach (comp) | at least 14 mV | 19.73 | 14.80 | 24.67 | met |
-| comp_valid_ns: clock to valid with 0.1 mV (comp) | at most 2.1 ns | 1.22 | 1.97 | 0.96 | met |
-| comp_offset_sigma, 20 seeds (comp_fine_offset) | at most 3.5 mV | 5.17 | | | missed |
-| comp_float_shift: floating minus driven trip (comp_fine_float) | at most 0.5 mV | 0.688 | 0.457 | 1.674 | missed at tt and ff_hot |
-| step1_attenuation: slope against both residues (fine_array, extracted array, schematic comparator) | at least 0.12 | 0.051 | 0.055 | 0.049 | missed |
-| u_hold_droop: CDAC_U's droop over its longer hold (fine_array, extracted array) | at most 0.05 LSB | 0.0013 | 0.0018 | 0.017 | met, held open until the comparator is drawn |
+| ra_startup: offset 280 ns after enable against settled (ra) | at most 0.05 mV | 0.0004 | 0.0016 | 0.0020 | met |
+| cal_step_shift: trip point at each fine step against the whole array (cal_steps) | at most 0.1 LSB | 0.22 | 0.02 | 0.24 | missed at tt and ff_hot |
+| bootstrap_stress: largest device voltage (bootstrap) | at most 1.5 V | 1.313 | 1.221 | 1.425 | met |
+| bootstrap_stress_cold_high: the same at 1.32 V, -40 C (bootstrap) | at most 1.5 V | 1.439 | 1.459 | 1.432 | met |
+| cdac_sampling_order: top switch open before the input switches (cdac_coarse) | at least 50 ps | 120.2 | 194.5 | 90.1 | met |
+| cdac_reference_gap: input switches open before a reference closes (cdac_coarse) | at least 100 ps | 327.1 | 633.8 | 193.2 | met |
+| comp_trim_step: largest fine comparator trim step (comp) | at most 0.12 mV | 0.091 | 0.072 | 0.108 | met |
+| comp_trim_monotonic: smallest step (comp) | at least 0.01 mV | 0.056 | 0.040 | 0.077 | met |
+| comp_trim_reach (comp) | at least 14 mV | 20.61 | 15.58 | 25.60 | met |
+| comp_valid_ns: clock to valid with 0.1 mV (comp) | at most 2.1 ns | 1.21 | 2.07 | 0.94 | met |
+| comp_offset_sigma, 20 seeds (comp_fine_offset) | at most 3.5 mV | 5.19 | | | missed |
+| comp_float_shift: floating minus driven trip, drawn array (comp_fine_float) | at most 0.5 mV | 0.228 | 0.073 | 0.185 | met |
+| comp_memory: trip after a high minus after a low decision (comp_fine_memory) | at most 0.05 mV | 0.000 | 0.114 | 0.003 | missed at ss_cold |
+| step1_attenuation: slope against both residues (fine_array, extracted array, schematic comparator) | at least 0.12 | 0.047 | 0.050 | 0.045 | missed |
+| step1_centre: step-1 difference with residues of -200 and +200 mV (fine_array, extracted array) | within 0.03 mV | 0.052 | 0.049 | 0.044 | missed |
+| u_hold_droop: CDAC_U's droop over its longer hold (fine_array, extracted array) | at most 0.05 LSB | 0.0014 | 0.0019 | 0.014 | met, held open until the comparator is drawn |
 
 The fine comparator now equalises dp and dn in reset, which removed the memory of its previous
 decision that its own bench (comp_fine_memory) found at tt. That memory was too small to explain
@@ -151,26 +153,28 @@ cores; ngspice's own CPU report is silent in these runs (see `doc/simulation_not
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
-| cal (1.7 us, reduced; 3 corners and 20 seeds) | 23 | 277 | 5552 |
-| interp (7.5 us, reduced; ss_cold stops early) | 3 | 1777 | 3807 |
-| adc_dc (1.6 us, whole ADC) | 3 | 1021 | 2964 |
-| adc_sine (4.1 us, whole ADC) | 1 | 2383 | 2383 |
-| cal_steps (4.35 us, reduced) | 3 | 730 | 2118 |
-| comp_fine_float | 3 | 250 | 691 |
-| planted fault ra_trim_polarity (cal) | 3 | 236 | 668 |
-| comp | 3 | 230 | 502 |
-| bootstrap | 6 | 68 | 361 |
-| ra | 6 | 78 | 357 |
-| fine_array (fine_array configuration, extracted) | 3 | 76 | 226 |
-| comp_fine_offset | 20 | 9 | 123 |
-| cdac_coarse | 3 | 35 | 100 |
+| interp (7.8 us, reduced) | 3 | 1355 | 3961 |
+| cal (1.7 us, reduced; 3 corners and 20 seeds) | 23 | 173 | 3666 |
+| adc_dc (1.6 us, whole ADC) | 3 | 638 | 1852 |
+| adc_sine (4.1 us, whole ADC) | 1 | 1638 | 1638 |
+| cal_steps (4.35 us, reduced) | 3 | 534 | 1476 |
+| comp_fine_float | 3 | 411 | 838 |
+| comp | 3 | 197 | 470 |
+| planted fault ra_trim_polarity (cal) | 3 | 143 | 420 |
+| ra | 6 | 75 | 416 |
+| bootstrap | 6 | 66 | 368 |
+| fine_array (fine_array configuration, extracted) | 3 | 65 | 183 |
+| cdac_coarse | 3 | 50 | 139 |
+| comp_fine_offset | 20 | 10 | 134 |
+| comp_fine_memory | 3 | 44 | 124 |
 
-The 80 runs add up to 19852 s, about 5.5 hours, against the 4 hours aimed at, and the whole
-`.ci/run` took 54.8 minutes against 30. adc_sine alone runs 40 minutes, longer than the 30
-allowed for one run. The comparator benches now cost a third of what they did (comp from 1424
-to 502 s), and the two configurations run side by side. A looser charge tolerance that cut
-the timepoints by a quarter was withdrawn after it made runs stop with "timestep too small".
-`.ci/run` prints these figures for every run.
+The 83 runs add up to 15685 s, about 4.4 hours, against the 4 hours aimed at, and the whole
+`.ci/run` took 39.2 minutes against 30. The longest run, adc_sine, takes 27 minutes. The bit
+clock is now an event clock at the controller and the integration trapezoidal, which cut about
+40% of the timepoints with identical adc_dc codes; the run before took 19852 s and 54.8
+minutes. Signoff starts the benches in the order of the rows they carry, so interp starts only
+after the 23 cal runs, and the planted fault runs after every bench. `.ci/run` prints these
+figures for every run.
 
 ## Layout of the project
 
