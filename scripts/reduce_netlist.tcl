@@ -289,6 +289,34 @@ proc reduce::order_ports {circuit schematic} {
   return [dict replace $circuit ports $wanted]
 }
 
+# One order and one set of names whatever order Magic wrote the devices in, which changes from
+# build to build. The simulator's step sequence follows the element order, so an unsorted
+# netlist made one CI run of adc_dc stop with "timestep too small" where another had passed.
+proc reduce::fixed_order {circuit} {
+  set rank [dict create transistor 0 device 1 resistor 2 capacitor 3]
+  set prefix [dict create transistor XM device XD resistor R capacitor C]
+  set keyed {}
+  foreach element [dict get $circuit elements] {
+    set kind [dict get $element kind]
+    set key [list [dict get $rank $kind] [dict get $element nodes]]
+    if {[dict exists $element model]} {
+      lappend key [dict get $element model] [dict get $element parameters]
+    } else {
+      lappend key [format %.8g [dict get $element value]]
+    }
+    lappend keyed [list $key $element]
+  }
+  set elements {}
+  set numbers [dict create]
+  foreach pair [lsort -index 0 $keyed] {
+    set element [lindex $pair 1]
+    set kind [dict get $element kind]
+    dict incr numbers $kind
+    lappend elements [dict replace $element name "[dict get $prefix $kind][dict get $numbers $kind]"]
+  }
+  return [dict replace $circuit elements $elements]
+}
+
 proc reduce::text {circuit {title ""}} {
   set lines {}
   if {$title ne ""} {
@@ -358,6 +386,7 @@ proc reduce::main {arguments} {
   if {$schematic ne ""} {
     set reduced [reduce::order_ports $reduced [reduce::read_file $schematic]]
   }
+  set reduced [reduce::fixed_order $reduced]
 
   set counts [dict get $reduced counts]
   set summary [format "%d transistors to %d, %d other devices to %d, %d capacitors to %d" \

@@ -100,6 +100,14 @@ fails {reduce::order_ports [reduce::parse ".subckt cell a b\nC0 a b 1f\n.ends"] 
 fails {reduced ".subckt cell a\nC0 a x.y 1f\nC1 a x_y 1f\n.ends"} "two nodes that become one name"
 fails {reduced ".subckt cell a\nC0 a x.y 1f\nC1 a X_Y 1f\n.ends"} "two nodes that differ only in case once plain"
 
+# the same devices in another order give the same netlist
+set forward ".subckt cell a b vss\nX0 a g b vss sg13_lv_nmos w=1u l=0.13u\nX1 a b cap_cmim l=2.31u w=2.31u\nX2 b a cap_cmim l=2.31u w=2.31u\nC0 a vss 1f\nC1 b vss 2f\n.ends cell"
+set backward ".subckt cell a b vss\nC7 b vss 2f\nC3 a vss 1f\nX5 b a cap_cmim l=2.31u w=2.31u\nX9 a b cap_cmim l=2.31u w=2.31u\nX4 a g b vss sg13_lv_nmos w=1u l=0.13u\n.ends cell"
+set first_text [reduce::text [reduce::fixed_order [reduced $forward]]]
+set second_text [reduce::text [reduce::fixed_order [reduced $backward]]]
+check [expr {$first_text eq $second_text}] "devices in any order give one netlist"
+check [expr {[string first "XM1 a g b vss" $first_text] >= 0 && [string first "C2 b vss 2e-15" $first_text] >= 0}] "names follow the fixed order"
+
 # the text written reads back as the same circuit
 set again [reduce::parse [reduce::text $circuit "title"]]
 check [expr {[llength [dict get $again elements]] == [llength [dict get $circuit elements]]}] "the written netlist reads back"

@@ -68,3 +68,10 @@ These are the simulator traps met while building the benches, and how each bench
   at 7.5 LSB deciding the other way.
 - interp's stimulus weights the controller's bits linearly instead of through a threshold, so
   the residue ramps with the bridge edge instead of jumping within a step.
+- Magic writes the extracted devices in an order that changes from build to build, and the
+  reduced netlist used to keep it. The simulator's step sequence follows the element order, so
+  one CI run of adc_dc at tt stopped with "timestep too small" at 0.34 us ("cause unrecorded",
+  a step of 1.25e-21 s) where the run before it, of the same circuit, had passed.
+  scripts/reduce_netlist.tcl now sorts the devices and names them in that order, so every build
+  simulates the same netlist. The timestep failure itself is not cured by this, only made
+  repeatable.

@@ -100,3 +100,10 @@ The area stays 20159 um2, and the wiring capacitance rises from 2094 to 2148 fF.
 Open for the step-1 slope, which must not fall. Getting it back needs less load on the top
 plates or on the floating bottom plates elsewhere in the array, for instance the vss wiring
 that each top plate sees (about 62 fF a side).
+
+The figures above come from the bench as it was then, with the RA outputs held at Vl through
+the fine steps. The bench now closes the RA output short as the vcm switches open, as a
+conversion does, and then reads a centre of 0.052, 0.049 and 0.044 mV at tt, ss_cold and
+ff_hot (CI run), so the step1_centre row misses again. That part comes from rap and ran, which
+each plate couples to unequally (0.163 against 0.057 fF for a lower plate), and the short
+collapses them as the top plates are released.
