@@ -252,67 +252,35 @@ proc measure::interp_decisions {records width window} {
     }
   }
 
-  # where each bisection closed, from its probes' decisions on their own threshold
-  set places [dict create]
-  set own [dict create]
-  foreach record $records {
-    lassign $record t dx f x
-    set t [expr {int(round($t))}]
-    if {$t == 0} {
-      continue
-    }
-    set decision [expr {(int(round($f)) >> (6 - [measure::fine_step $t])) & 1}]
-    dict lappend own $t [list $x $decision]
-  }
-  dict for {threshold samples} $own {
-    set below {}
-    set above {}
-    foreach sample $samples {
-      lassign $sample x decision
-      if {$decision} {
-        if {$above eq "" || $x < $above} { set above $x }
-      } elseif {$below eq "" || $x > $below} {
-        set below $x
-      }
-    }
-    if {$below eq ""} {
-      dict set places $threshold [expr {$threshold - $window}]
-    } elseif {$above eq ""} {
-      dict set places $threshold [expr {$threshold + $window}]
-    } elseif {$above > $below} {
-      dict set places $threshold [expr {($below + $above) / 2.0}]
-    }
-  }
-
+  # each conversion's path through the thresholds follows from its decisions alone; a probe of
+  # a bisection counts where its path reaches the threshold it probes
   set nodes [dict create]
   set probes [dict create]
+  set paths {}
   foreach record $records {
     lassign $record t dx f x
     set t [expr {int(round($t))}]
     set f [expr {int(round($f))}]
     set threshold 32
+    set path {}
     for {set k 1} {$k <= 6} {incr k} {
       set decision [expr {($f >> (6 - $k)) & 1}]
-      set place $threshold
-      if {[dict exists $places $threshold]} {
-        set place [dict get $places $threshold]
-      }
-      set expected [expr {$x >= $place}]
       set sample [list $x [lindex $record [expr {3 + $k}]] $decision]
       if {$t == $threshold} {
         dict lappend probes $threshold $sample
-      } elseif {$decision != $expected && abs($x - $place) >= 0.5} {
-        error "the conversion at $x LSB decided [expr {$decision ? {high} : {low}}] on threshold $threshold at step $k: its decisions left the path"
       }
       dict lappend nodes $threshold $sample
+      lappend path $threshold $decision
       set half [expr {16 >> ($k - 1)}]
       if {$k < 6} {
         set threshold [expr {$decision ? $threshold + $half : $threshold - $half}]
       }
     }
+    lappend paths [list $t $x $path]
   }
 
-  # bisected thresholds, and each step's trip from those that closed
+  # where each bisection closed, and each step's trip from those that closed
+  set places [dict create]
   set errors [dict create]
   set step_trips [dict create]
   dict for {threshold samples} $probes {
@@ -327,18 +295,41 @@ proc measure::interp_decisions {records width window} {
       }
     }
     if {$below eq ""} {
+      dict set places $threshold [expr {$threshold - $window}]
       dict set errors $threshold [expr {-$window}]
       continue
     }
     if {$above eq ""} {
+      dict set places $threshold [expr {$threshold + $window}]
       dict set errors $threshold $window
       continue
     }
     if {[lindex $above 0] <= [lindex $below 0] || [lindex $above 0] - [lindex $below 0] > $width + 1e-9} {
       error "the bisected threshold $threshold has the bracket [lindex $below 0] .. [lindex $above 0]"
     }
-    dict set errors $threshold [expr {([lindex $below 0] + [lindex $above 0]) / 2.0 - $threshold}]
+    set place [expr {([lindex $below 0] + [lindex $above 0]) / 2.0}]
+    dict set places $threshold $place
+    dict set errors $threshold [expr {$place - $threshold}]
     dict lappend step_trips [measure::fine_step $threshold] [expr {([lindex $below 1] + [lindex $above 1]) / 2.0}]
+  }
+
+  # every other decision must agree with the threshold's place, bisected or nominal
+  foreach conversion $paths {
+    lassign $conversion t x path
+    set k 0
+    foreach {threshold decision} $path {
+      incr k
+      if {$t == $threshold} {
+        continue
+      }
+      set place $threshold
+      if {[dict exists $places $threshold]} {
+        set place [dict get $places $threshold]
+      }
+      if {$decision != ($x >= $place) && abs($x - $place) >= 0.5} {
+        error "the conversion at $x LSB decided [expr {$decision ? {high} : {low}}] on threshold $threshold at step $k: its decisions left the path"
+      }
+    }
   }
   for {set k 1} {$k <= 6} {incr k} {
     if {![dict exists $step_trips $k]} {
