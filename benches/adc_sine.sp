@@ -17,7 +17,6 @@ rclks clk_s_s clk_s 50
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
-.options klu
 .tran 1n 4.1u uic
 .save v(done) v(codev) v(cal_valid) v(vsup_s) i(vsup) i(vrefp) i(vrefn) i(vcm)
 

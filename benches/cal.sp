@@ -3,7 +3,6 @@
 .include benches/cal_common.inc
 vsteps steps 0 0
 
-.options klu
 .tran 1n 1.7u uic
 
 .control

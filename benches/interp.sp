@@ -112,7 +112,6 @@ rclks clk_s_s clk_s 50
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
-.options klu
 .tran 1n 7.8u uic
 .save v(cal_valid) v(done) v(finished) v(tsw) v(clkf) v(xpos) v(ftopp) v(ftopn)
 + v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)

@@ -21,18 +21,21 @@ These are the simulator traps met while building the benches, and how each bench
 - A mid-line `*` is not a comment in a netlist; device comments start with `;` or `$`.
 - The whole-ADC benches start with `uic`. Their operating point does not converge with the
   arrays' floating top plates, and ngspice then gives up the transient.
-- The transient benches run with `.options klu` and a 1 ns step ceiling (`.tran 1n`) instead of
-  Sparse and 0.1 ns. The edges and the comparator's regeneration still set the step where it
-  matters. On the whole-ADC adc_dc bench, with the circuit as it stood before the 9-bit
-  comparator trim, the seven codes were identical with both settings at tt and at ss_cold, and
-  the runs took 813 instead of 854 CPU seconds at tt and 855 instead of 887 at ss_cold (four
-  runs sharing the machine with other work, so the saving is only indicative). KLU is never
-  used for `.noise`, which it breaks.
-- cal_steps stays on Sparse. Under KLU its tt run stopped with "timestep too small" at
-  2.526 us, in the step-3 trials where the fine comparator is clocked on floating top plates
-  with a few groups connected; the same deck on Sparse ran to the end. Sparse is no cure
-  everywhere: interp at ss_cold stops at 4.22 us under KLU and ran to the end on Sparse once,
-  but stopped on Sparse at ff_hot with the looser tolerances above.
+- The transient benches run with a 1 ns step ceiling (`.tran 1n`) instead of 0.1 ns. The edges
+  and the comparator's regeneration still set the step where it matters. On the whole-ADC
+  adc_dc bench, with the circuit as it stood before the 9-bit comparator trim, the seven codes
+  were identical with both settings at tt and at ss_cold.
+- The benches use ngspice's default Sparse solver, not KLU. With `.options klu` the cal bench at
+  ss_cold on the extracted array stopped at 0.317 us with "timestep too small ... cause
+  unrecorded" and a step of 1.25e-21 s. That step is the minimum step (1e-20 s at a 1 ns ceiling)
+  cut once more by eight after a Newton failure. The fine comparator was regenerating there
+  (lp 0.39 V, ln 0.65 V), and Newton failed at every step from 0.2 ns down to 1e-20 s, which no
+  step-size problem does. KLU refactors each matrix with the pivots of an earlier factorization
+  and does not check them, and the latch's swing made them bad. The same deck ran through on
+  Sparse, and with Gear on KLU. On Sparse the cal trips and trims were identical to KLU's at tt,
+  and the adc_dc codes identical at tt and ss_cold; the cal run at tt took 159 s instead of 150 s
+  (scratch runs of 2026-12-21, extracted array). The adc_dc stop of a CI run, blamed below on
+  the element order, had the same 1.25e-21 s step on KLU.
 - A control-block loop that waits for the next conversion must be bounded by count and must
   stop when a measurement comes back stale. The interp loop once ran on for over 50 minutes
   after its transient had stopped early, appending the last record again and again.
@@ -70,8 +73,6 @@ These are the simulator traps met while building the benches, and how each bench
   the residue ramps with the bridge edge instead of jumping within a step.
 - Magic writes the extracted devices in an order that changes from build to build, and the
   reduced netlist used to keep it. The simulator's step sequence follows the element order, so
-  one CI run of adc_dc at tt stopped with "timestep too small" at 0.34 us ("cause unrecorded",
-  a step of 1.25e-21 s) where the run before it, of the same circuit, had passed.
-  scripts/reduce_netlist.tcl now sorts the devices and names them in that order, so every build
-  simulates the same netlist. The timestep failure itself is not cured by this, only made
-  repeatable.
+  one CI run of adc_dc at tt stopped with "timestep too small" where the run before it, of the
+  same circuit, had passed. scripts/reduce_netlist.tcl now sorts the devices and names them in
+  that order, so every build simulates the same netlist. The stop itself was KLU's (above).
