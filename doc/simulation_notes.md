@@ -4,9 +4,12 @@ These are the simulator traps met while building the benches, and how each bench
 
 - ngspice lowers trtol to 1 for the whole circuit as soon as an XSPICE device (a bridge or
   d_cosim) is present. The timestep then follows the event edges far more closely than the
-  analog blocks need. We set `xtrtol=7` in the configuration, which keeps trtol at 7. On the
-  whole-ADC adc_dc bench at tt the codes were identical with and without it, and the run took
-  13.9 instead of 20.8 CPU minutes.
+  analog blocks need. `xtrtol` in the configuration sets it instead. With 7 the adc_dc codes at
+  tt were identical to those without it, and the run took 13.9 instead of 20.8 CPU minutes. With
+  12 the adc_dc codes were identical to 7's at tt and ss_cold, and the cal trips and trims
+  identical at tt and ss_cold; accepted timepoints on the cal run at tt fell from 8254 to 7124
+  and its CPU time from 159 to 143 s (scratch runs of 2026-12-21 on Sparse, extracted array).
+  The whole-ADC configuration now runs with 12.
 - Our cosim shim tests output bits with a 32-bit integer mask, so a wider output vector
   comes out wrong above bit 31. The wrappers therefore have one input vector and three 32-bit
   output vectors. Verilator puts narrower ports first, so all three are 32 bits wide, and
