@@ -139,8 +139,10 @@ load fine_array
 drc off
 
 # Heights inside a strip, from its lower edge
-set y_line(down) 1.68
-set y_line(up) 2.28
+set y_line(down) 1.63
+set y_line(up) 2.33
+set ra_half 0.1
+set y_screen 3.1
 set y_tap 1.65
 set y_active 2.6
 set y_sampling(U) 3.95
@@ -158,24 +160,26 @@ proc column_x {column} { return [expr {($column + 0.5) * $::pitch}] }
 
 # Across: top-plate spines in TopMetal1, then metal4 spines, then drivers. The metal4 spines
 # and the block inverters stand more than 8 um (the extraction's halo) outside the top-plate
-# spines, and the ra spines come first, so that the ra lines end before the vdda stacks.
+# spines, and the ra spines come first, so that the ra lines end before the other stacks.
+# The ra spines stand 0.8 um apart with the vss spine next out, and vdda taps the rails
+# beyond the drivers, so the ra lines see little of each other and none of vdda.
 set spine_half 0.825
 set x_top(n) -1.775
 set x_top(p) [expr {$array_right + 1.775}]
 set x_dummy(left) -5.3
 set x_dummy(right) [expr {$array_right + 5.3}]
-set x_ra(p) -11.1
-set x_ra(n) -11.9
-set x_vdda -12.7
-set x_su -13.5
-set x_vss_left -14.3
+set x_ra(p) -12.3
+set x_ra(n) -11.1
+set x_su -14.5
+set x_vss_left -13.85
 set x_sl [expr {$array_right + 11.1}]
 set x_vss_right [expr {$array_right + 11.9}]
 set driver_pitch 2.4
-set x_driver(left) -16.3
+set x_driver(left) -17.3
 set x_driver(right) [expr {$array_right + 13.7}]
 set x_far_left [expr {$x_driver(left) - $levels * $driver_pitch}]
 set x_far_right [expr {$x_driver(right) + $levels * $driver_pitch}]
+set x_vdda [expr {$x_far_left + 0.6}]
 
 set outer_gap 1.2
 set y_dummy_low [expr {-$outer_gap - $half_plate}]
@@ -356,7 +360,7 @@ for {set module 0} {$module < $modules} {incr module} {
     # Source lines and sampling gate lines
     foreach way {down up} {
         set y [expr {$strip + $y_line($way)}]
-        R m3 [expr {$x_ra($net($way)) - 0.2}] [expr {$y - 0.15}] [expr {$array_right - 0.2}] [expr {$y + 0.15}]
+        R m3 [expr {$x_ra($net($way)) - 0.2}] [expr {$y - $ra_half}] [expr {$array_right - 0.2}] [expr {$y + $ra_half}]
         via via3 m3 m4 $x_ra($net($way)) $y
     }
     set y [expr {$strip + $y_sampling(U)}]
@@ -446,7 +450,7 @@ for {set module 0} {$module < $modules} {incr module} {
 # Metal4 on vss over each strip, tied to the dummy columns, and two Metal3 fences under it.
 # The upper fence keeps the link tracks from the units above, the lower one keeps the ra
 # lines from the units below. Metal4 alone leaves both coupled to the MIM plates.
-set x_shield(left) [expr {$x_ra(p) + 0.5}]
+set x_shield(left) [expr {max($x_ra(p), $x_ra(n)) + 0.5}]
 set x_shield(right) [expr {$x_sl - 0.5}]
 for {set module 0} {$module < $modules} {incr module} {
     set strip [expr {$module * $module_height + $plate}]
@@ -459,6 +463,14 @@ for {set module 0} {$module < $modules} {incr module} {
         for {set column 0} {$column <= $columns} {incr column 3} {
             centred via3 [expr {$column * $pitch}] [expr {$strip + $y}] 0.1
         }
+    }
+
+    # The su_b line fringes onto the ra line below it, which is rap in four strips and ran in
+    # three, so without this screen every su edge kicked the residues apart as CDAC_U sampled.
+    set y [expr {$strip + $y_screen}]
+    R m3 [expr {min($x_ra(p), $x_ra(n)) - 0.6}] [expr {$y - 0.1}] $x_shield(right) [expr {$y + 0.1}]
+    for {set column 0} {$column <= $columns} {incr column 3} {
+        centred via3 [expr {$column * $pitch}] $y 0.1
     }
 }
 
@@ -538,9 +550,9 @@ set y_out(vsw) [expr {$strip + 7.1}]
 set y_out(eq) [expr {$strip + 7.65}]
 set y_out(vcm) [expr {$strip + 8.2}]
 set y_out(sl) $y_out(su)
-set x_out(su) [inverter large_n large_p -16.5 $strip $y_block_rail $y_out(su) su]
-set x_out(vsw) [inverter small_n small_p -20.5 $strip $y_block_rail $y_out(vsw) vsw]
-set x_out(eq) [inverter small_n small_p -23.3 $strip $y_block_rail $y_out(eq) eq]
+set x_out(su) [inverter large_n large_p -17.5 $strip $y_block_rail $y_out(su) su]
+set x_out(vsw) [inverter small_n small_p -21.5 $strip $y_block_rail $y_out(vsw) vsw]
+set x_out(eq) [inverter small_n small_p -24.3 $strip $y_block_rail $y_out(eq) eq]
 set x_out(sl) [inverter large_n large_p [expr {$x_sl + 4.2}] $strip $y_block_rail $y_out(sl) sl]
 R m3 [expr {$x_out(su) - 0.2}] [expr {$y_out(su) - 0.15}] [expr {$x_su + 0.2}] [expr {$y_out(su) + 0.15}]
 centred via3 $x_su $y_out(su) 0.1

@@ -95,15 +95,67 @@ The area stays 20159 um2, and the wiring capacitance rises from 2094 to 2148 fF.
    through their floating CDAC_L neighbours (the "removed" row above), and the rest is the
    shields' own load, which every floating unit hangs on its top plate in series.
 
+## Residue lines and the su_b line
+
+With the RA output short in the bench, the centre read 0.052, 0.049 and 0.044 mV at tt,
+ss_cold and ff_hot (CI run). We removed groups of capacitors from a copy of the extracted
+netlist and ran the bench at tt each time. The drawing was an intermediate one, with the ra
+lines already spaced out, and it read 0.053 mV as extracted.
+
+| Removed from the netlist | Centre at tt, mV | Run |
+|---|---|---|
+| Nothing | 0.053 | `build/scratch/exp/a1/run_tt` |
+| rap and ran to every control net | 0.025 | `build/scratch/exp/s_rac/run_tt` |
+| rap and ran to every bottom plate | 0.036 | `build/scratch/exp/a1s/run_tt` |
+| Bottom plates to control nets | 0.063 | `build/scratch/exp/s_ctl/run_tt` |
+| Couplings between bottom plates of different top plates | 0.039 | `build/scratch/exp/s_bb/run_tt` |
+
+The largest part came from su_b. Its Metal3 line in each strip faces the upper ra line with
+nothing between them. That line is rap in the four even modules and ran in the three odd
+ones, so su_b coupled 12.5 fF to rap and only 9.9 fF to ran. Every su edge, which is the
+instant that CDAC_U samples, kicked the two residues apart. A 0.2 um vss Metal3 line now
+runs between the upper ra line and su_b in every strip, tied to the strip's Metal4 every
+third column. su_b now couples 1.53 and 1.44 fF to rap and ran.
+
+The rest follows the bottom plates. Each plate couples about 0.1 fF more to the line that its
+own switch samples than to the other line (0.122 against 0.023 fF for a topp plate, mean over
+the plate). Most of that lies in the switch itself, between its source and the node, and no
+routing change tried here moved it by more than 0.02 fF. Moving the lower plate's Metal2 drop
+away from its source, widening it under the other line and jogging the source connections
+all added load and left the centre where it was. Cross-coupling capacitors from ran to topp
+and from rap to topn (4 and 8 fF, `build/scratch/exp/x4` and `x8`) changed the centre by
+less than 0.001 mV. So this part arises while the top plates are still held, as the lines step
+from Vu to Vl under the held CDAC_U plates, and not after they are released.
+
+The figure also moves with the balance of the two lines' loads. 10 fF more from rap to vss
+raised the centre by 0.007 mV, and 10 fF more from ran lowered it by the same amount
+(`build/scratch/exp/j0_rap10` and `j0_ran10`). The lighter the lines, the higher the centre
+as well, and we have not found why. We suspect the sampling switches' charge, which splits
+between the line and the plate as each sub-array opens.
+
+The drawn lines carry 242 fF (rap) and 260 fF (ran), against 287 and 310 fF before. Of this,
+71 fF lies between them, against 122 fF before. The ra spines stand 0.8 um apart, with rap
+outside and vss next to it, and vdda now taps the rails beyond the drivers. Each strip's two
+ra lines are 0.2 um wide and 0.5 um apart. Lifting the strip interior by 0.3 um away from
+the lower fence took the lines to 204 and 214 fF, but the centre rose to 0.039, 0.034 and
+0.038 mV (commit 754f221, `build/scratch/final/c2_*`). With the spines in the other order
+the lifted lines carry 209 fF each and read 0.047, 0.037 and 0.052 mV
+(`build/scratch/final/fa_*`). We kept the unlifted strips, which meet the row. The loads
+differ by 7 %, as they did before (8 %).
+
+| Figure | Target | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Centre, CI run before | at most 0.03 mV | 0.052 mV | 0.049 mV | 0.044 mV |
+| Centre, now | at most 0.03 mV | 0.026 mV | 0.025 mV | 0.019 mV |
+| u_droop_lsb, now | at most 0.05 | 0.0006 | 0.0007 | 0.012 |
+
+The figures now come from `build/scratch/final/sw_tt`, `sw_ss_cold` and `sw_ff_hot` (extracted,
+`signoff sim` of the fine_array bench). DRC and LVS pass, and the planted fault still fails LVS.
+The area is 20307 um2 (the drivers on the left stand 1 um further out) and the wiring
+capacitance 2155 fF.
+
 ## Status
 
-Open for the step-1 slope, which must not fall. Getting it back needs less load on the top
-plates or on the floating bottom plates elsewhere in the array, for instance the vss wiring
-that each top plate sees (about 62 fF a side).
-
-The figures above come from the bench as it was then, with the RA outputs held at Vl through
-the fine steps. The bench now closes the RA output short as the vcm switches open, as a
-conversion does, and then reads a centre of 0.052, 0.049 and 0.044 mV at tt, ss_cold and
-ff_hot (CI run), so the step1_centre row misses again. That part comes from rap and ran, which
-each plate couples to unequally (0.163 against 0.057 fF for a lower plate), and the short
-collapses them as the top plates are released.
+Met at the three corners, with 0.004 mV to spare at tt. The margin depends on the lines'
+loads, so any change to the ra lines or the RA's output must be checked against this row.
+The step-1 slope has its own note.
