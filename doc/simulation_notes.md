@@ -28,17 +28,39 @@ These are the simulator traps met while building the benches, and how each bench
   and the comparator's regeneration still set the step where it matters. On the whole-ADC
   adc_dc bench, with the circuit as it stood before the 9-bit comparator trim, the seven codes
   were identical with both settings at tt and at ss_cold.
-- The benches use ngspice's default Sparse solver, not KLU. With `.options klu` the cal bench at
-  ss_cold on the extracted array stopped at 0.317 us with "timestep too small ... cause
-  unrecorded" and a step of 1.25e-21 s. That step is the minimum step (1e-20 s at a 1 ns ceiling)
-  cut once more by eight after a Newton failure. The fine comparator was regenerating there
-  (lp 0.39 V, ln 0.65 V), and Newton failed at every step from 0.2 ns down to 1e-20 s, which no
-  step-size problem does. KLU refactors each matrix with the pivots of an earlier factorization
-  and does not check them, and the latch's swing made them bad. The same deck ran through on
-  Sparse, and with Gear on KLU. On Sparse the cal trips and trims were identical to KLU's at tt,
-  and the adc_dc codes identical at tt and ss_cold; the cal run at tt took 159 s instead of 150 s
-  (scratch runs of 2026-12-21, extracted array). The adc_dc stop of a CI run, blamed below on
-  the element order, had the same 1.25e-21 s step on KLU.
+- Runs used to stop now and then with "timestep too small ... cause unrecorded" and a step of
+  1.25e-21 s, the minimum step (1e-20 s at a 1 ns ceiling) cut once more by eight after a Newton
+  failure. Every case examined was a fine-comparator decision on a small input, most at ss_cold:
+  the last trials of the comparator trim search (0.30 to 0.34 us), or trip-search trials near
+  the trip. The step before had doubled into the start of the latch's regeneration, and from
+  there Newton failed at every step from 0.2 ns down to 1e-20 s, which no step-size problem
+  does. The message names no node or device. Each setting tried moved the stop elsewhere:
+
+  | Setting | First stop found |
+  |---|---|
+  | KLU, trap, xtrtol 7 | cal ss_cold at 0.317 us; one CI run's adc_dc tt at 0.341 us |
+  | Sparse, trap, xtrtol 7 | cal with 0.35 mV added, 0.317 us |
+  | Sparse, trap, xtrtol 12 | the same at 0.926 us |
+  | plus `rshunt=1e12` | 0.95 mV added, 0.272 us |
+  | plus `xmu=0.45` instead | cal ss_cold, 1.47 us |
+  | plus `chgtol=1e-15` instead | 0.35 mV added, 0.166 us, 2.7 times slower |
+  | plus `vntol=1e-5` instead | 0.65 mV added, 0.297 us |
+  | plus `itl4=200` instead | the chgtol deck still at 0.166 us |
+  | Sparse, Gear, xtrtol 12 | adc_dc tt, 0.341 us |
+  | `pivtol=1e-18` or `gmin=1e-10` added | no change |
+
+  Two settings together ran every one of those eight decks through on its own setting:
+  `vntol=1e-5` and `itl4=200`. vntol is the absolute part of each node's Newton tolerance
+  (reltol times the node voltage, plus vntol), so it matters only for nodes near 0 V, such as
+  the comparator's discharged dp, dn and tail while its latch regenerates, and every node above
+  0.1 V stays under reltol as before, the fine top plates (0.9 V, 90 uV) among them. itl4 is the
+  iteration limit of a timepoint; it only matters where a step would otherwise be given up. The
+  0.65 mV deck needed the second, the chgtol deck the first. Neither is traced to one node. The
+  whole-ADC configuration runs with both. With them the cal trips and trims were identical at
+  tt and ss_cold and the adc_dc codes identical at tt and ss_cold. KLU, which refactors with the
+  pivots of an earlier factorization, is no longer used either; on Sparse the cal run at tt
+  took 159 s against 150 s on KLU. The runs of this table are scratch runs of 2026-12-21 on the
+  extracted array.
 - A control-block loop that waits for the next conversion must be bounded by count and must
   stop when a measurement comes back stale. The interp loop once ran on for over 50 minutes
   after its transient had stopped early, appending the last record again and again.
@@ -78,4 +100,5 @@ These are the simulator traps met while building the benches, and how each bench
   reduced netlist used to keep it. The simulator's step sequence follows the element order, so
   one CI run of adc_dc at tt stopped with "timestep too small" where the run before it, of the
   same circuit, had passed. scripts/reduce_netlist.tcl now sorts the devices and names them in
-  that order, so every build simulates the same netlist. The stop itself was KLU's (above).
+  that order, so every build simulates the same netlist. The stop itself had the 1.25e-21 s
+  signature above.
