@@ -5,7 +5,7 @@ RTL      := rtl/fine_sar_rule.sv rtl/sar_ctrl.sv
 COSIM    := $(BUILD)/cosim/adc_cosim.so $(BUILD)/cosim/cal_cosim.so $(BUILD)/cosim/interp_cosim.so
 IVERILOG := iverilog -g2012 -Wno-sensitivity-entire-vector
 
-.PHONY: all cosim layout test test-rtl test-measure sine signoff crossed clean
+.PHONY: all cosim layout test test-rtl test-measure sine signoff crossed added-offsets clean
 
 all: cosim layout
 
@@ -93,12 +93,24 @@ CROSSED_BENCHES := ra bootstrap cdac_coarse comp
 CROSSED_LOGS    := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),$(BUILD)/crossed/$(b).$(c).log))
 
 crossed: $(CROSSED_LOGS)
-	tclsh scripts/crossed_table.tcl $(BUILD)/crossed > doc/crossed_corners.md
+	tclsh scripts/run_table.tcl $(BUILD)/crossed corners/crossed_intro.md > doc/crossed_corners.md
 
-$(BUILD)/crossed/%.log: cosim
+$(BUILD)/crossed/%.log: cosim layout
 	mkdir -p $(BUILD)/crossed
 	-signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --samples 0 --out $(BUILD)/crossed/$* > $@ 2>&1
+
+# calibration with offsets added at the RA input, outside CI; a failed run stays in the table
+ADDED_OFFSETS := add050u add350u add650u add950u add12m sub12m
+ADDED_LOGS    := $(foreach c,ss_cold ff_hot,$(foreach o,$(ADDED_OFFSETS),$(BUILD)/added/cal.$(c)_$(o).log))
+
+added-offsets: $(ADDED_LOGS)
+	tclsh scripts/run_table.tcl $(BUILD)/added corners/added_offsets_intro.md ra_trim_code cmp_trim_code > doc/added_offsets.md
+
+$(BUILD)/added/%.log: cosim layout
+	mkdir -p $(BUILD)/added
+	-signoff sim corners/added_offsets.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 --out $(BUILD)/added/$* > $@ 2>&1
 
 clean:
 	rm -rf $(BUILD)

@@ -47,8 +47,13 @@ cw_ran ran 0 15f
 boffset vos 0 v = 31.25u * ((v(os9) > 0.5) * 512 + (v(os8) > 0.5) * 256 + (v(os7) > 0.5) * 128
 + + (v(os6) > 0.5) * 64 + (v(os5) > 0.5) * 32 + (v(os4) > 0.5) * 16 + (v(os3) > 0.5) * 8
 + + (v(os2) > 0.5) * 4 + (v(os1) > 0.5) * 2 + (v(os0) > 0.5) - 512)
-etopp vtopp_s vcm vos 0 0.5
-etopn vtopn_s vcm vos 0 -0.5
+
+* an offset added at the RA input through calibration and the trip search; zero in sign-off,
+* set per corner by `make added-offsets`
+.param added_offset=0
+badded vapplied 0 v = v(vos) + added_offset
+etopp vtopp_s vcm vapplied 0 0.5
+etopn vtopn_s vcm vapplied 0 -0.5
 rtopp vtopp_s vtopp 20
 rtopn vtopn_s vtopn 20
 xdrv tsw tswb vdda 0 bench_inverter

@@ -3,8 +3,8 @@
 Each block's shortest bench, run once at the crossings of process, supply and temperature
 that the locked corners leave out, and with the passives crossed against the transistors
 (`make crossed`; every block from its schematic, the fine array from its extraction). A run
-that gave no figure is listed with the reason signoff printed. This file is written by
-scripts/crossed_table.tcl; do not edit it by hand.
+that gave no figure is listed with the reason signoff printed.
+This file is written by scripts/run_table.tcl; do not edit it by hand.
 
 Benches in this table: bootstrap, cdac_coarse, comp, ra.
 
