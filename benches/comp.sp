@@ -58,9 +58,16 @@ lhold_n vdda xfine.dn 1
 * Plain Newton steps never converge at the first point, so every run goes to gmin stepping at once.
 .options noopiter
 .control
-save inp inn outp cinp cinn coutp clk xfine.lp xfine.ln
 set vdd_v = "$&vddv"
 set bad = 0
+
+* A trial ends as soon as its decision is held, which is when outp has risen or ln has fallen
+* while the clock is still high. A latch still open at the falling edge runs to 3.5 ns as before.
+let held_high = 0.8*vddv
+set held_high_s = "$&held_high"
+stop when time < 2.75n when v(outp) > $held_high_s
+stop when time < 2.75n when v(xfine.ln) < 0.1
+save inp inn outp cinp cinn coutp clk xfine.lp xfine.ln
 
 * fine trip points
 * Both ends are searched first, over +-60 mV, and give the mean step. A code with a width is
@@ -70,13 +77,16 @@ set bad = 0
 * the ends, the codes are the nine carries next to mid-code (255 to 256 moves bit 8 alone,
 * 383 to 384 bit 7 against bits 0 to 6).
 *
-* Each search closes a bracket of decisions to 1.5 uV, as a bisection would, but places its
-* trials by the time lp and ln take to split by 0.12 V. That time grows as
-* tau*ln(1/|input - trip|), so exp(-t/tau) is linear in the input near the trip and the bracket
-* ends interpolate the next trial. A trial is set 0.7 uV past the estimate, so an exact estimate
-* closes the bracket in two trials. An end that stays put has its weight halved (Illinois rule).
-* Three trials in a row on one side fall back to bisection, as does an end whose latch has not
-* resolved when the clock falls (ss_cold, within some 20 uV of the trip). A side without a trial
+* A source value passes through "$&" with six digits, so each source moves in 1 uV steps and the
+* input on a 2 uV grid. Each search closes a bracket of decisions to two neighbouring grid points,
+* as a bisection would, and never repeats an input. It places its trials by the time lp and ln
+* take to split by 0.12 V. That time grows as tau*ln(1/|input - trip|), so exp(-t/tau) is linear
+* in the input near the trip and the bracket ends interpolate the next trial. A trial takes the
+* grid point on the far side of the estimate, so an exact estimate closes the bracket in two
+* trials. An end that stays put has its weight halved (Illinois rule).
+* Three trials in a row on one side fall back to bisection. A latch that has not resolved when
+* the clock falls (ss_cold, within some 20 uV of the trip) gives its time through the split it
+* has reached, and leaves the time constant as it was. A side without a trial
 * yet is reached through the time and gap that closed the code before, never past the middle of
 * the bracket.
 set codes = ( 0 1 511 510 255 256 257 258 259 260 263 264 271 272 287 288 319 320 383 384 )
@@ -138,13 +148,17 @@ foreach code $codes
   * search state: regeneration time and Illinois weight of each end, -1 before its first trial
   let t_lo = -1
   let t_hi = -1
-  let resolved_lo = 1
-  let resolved_hi = 1
   let w_lo = 1
   let w_hi = 1
   let side_prev = 0
   let same = 0
-  let trial = guess
+  let trial = 2u*floor(guess/2u + 0.5)
+  if trial < lo + 2u
+    let trial = 2u*ceil((lo + 0.2u)/2u)
+  end
+  if trial > hi - 2u
+    let trial = 2u*floor((hi - 0.2u)/2u)
+  end
   let tries = 0
   let gap = hi - lo
   while gap > 1.5u
@@ -155,10 +169,15 @@ foreach code $codes
     tran 20p 3.5n
     let tend = time[length(time)-1]
     let last = v(outp)[length(v(outp))-1]
+    let ln_end = v(xfine.ln)[length(time)-1]
+    let held = (last gt held_high) + (ln_end lt 0.1)*(last lt 0.2*vddv)
     * An unresolved latch is forced past the thresholds at 2.7 ns, and its time is then
     * extrapolated from the split it has reached.
     let split = abs(v(xfine.lp) - v(xfine.ln))
-    meas tran split_end find split at=2.7n
+    let split_end = 1.2
+    if tend > 2.7n
+      meas tran split_end find split at=2.7n
+    end
     let split = split + 1.2*(time gt 2.7n)
     meas tran t_a when split=0.12 rise=1
     meas tran t_b when split=0.48 rise=1
@@ -167,29 +186,31 @@ foreach code $codes
     set ta_s = "$&t_a"
     set tb_s = "$&t_b"
     set end_s = "$&split_end"
+    set held_s = "$&held"
     destroy all
     let tries = tries + 1
     let trials = trials + 1
     if $tend_s < 3.49n
-      set bad = 1
+      if $held_s = 0
+        set bad = 1
+      end
     end
+    * The forced crossing falls a few ps before 2.7 ns, so the split at 2.7 ns, not the time,
+    * tells whether the latch resolved.
     let t_now = $ta_s
-    let resolved = 1
-    if t_now > 2.69n
-      let resolved = 0
+    if $end_s < 0.12
       let split_now = $end_s
       if split_now < 1e-9
         let split_now = 1e-9
       end
-      let t_now = t_now + tau*ln(0.12/split_now)
+      let t_now = 2.7n + tau*ln(0.12/split_now)
     end
-    if $tb_s > $ta_s
+    if $end_s > 0.48
       let tau = ($tb_s - $ta_s)/ln(4)
     end
     if $last_s > vddv/2
       let hi = trial
       let t_hi = t_now
-      let resolved_hi = resolved
       let side = 1
       let w_hi = 1
       if side_prev = 1
@@ -198,7 +219,6 @@ foreach code $codes
     else
       let lo = trial
       let t_lo = t_now
-      let resolved_lo = resolved
       let side = -1
       let w_lo = 1
       if side_prev = -1
@@ -217,10 +237,8 @@ foreach code $codes
     let estimate = (lo + hi)/2
     if t_lo > 0
       if t_hi > 0
-        if resolved_lo*resolved_hi = 1
-          let ratio = w_lo/w_hi*exp((t_hi - t_lo)/tau)
-          let estimate = lo + (hi - lo)*ratio/(1 + ratio)
-        end
+        let ratio = w_lo/w_hi*exp((t_hi - t_lo)/tau)
+        let estimate = lo + (hi - lo)*ratio/(1 + ratio)
       end
     end
     if near_gap > 0
@@ -247,15 +265,20 @@ foreach code $codes
       let estimate = (lo + hi)/2
     end
     if estimate - lo > hi - estimate
-      let trial = estimate - 0.7u
+      let trial = 2u*floor(estimate/2u)
     else
-      let trial = estimate + 0.7u
+      let trial = 2u*ceil(estimate/2u)
     end
-    if trial < lo + 0.2u
-      let trial = lo + 0.2u
+    let first = 2u*ceil((lo + 0.2u)/2u)
+    let final = 2u*floor((hi - 0.2u)/2u)
+    if trial < first
+      let trial = first
     end
-    if trial > hi - 0.2u
-      let trial = hi - 0.2u
+    if trial > final
+      let trial = final
+    end
+    if first > final + 0.2u
+      let gap = 0
     end
     if tries > 40
       echo "fine search of code $code did not close"
@@ -325,6 +348,10 @@ set names = ( $names fine_step_max_mv fine_residual_mv )
 set values = ( $values "$&step_max_mv" "$&residual_mv" )
 
 * coarse trip point, with its own clock running
+delete all
+stop when time < 2.75n when v(coutp) > $held_high_s
+stop when time < 2.75n when v(xcoarse.ln) < 0.1
+save inp inn outp cinp cinn coutp clk xfine.lp xfine.ln xcoarse.ln
 alter vcgate dc = 1
 set lo_s = -25m
 set hi_s = 25m
@@ -337,11 +364,16 @@ repeat 12
   tran 20p 3.5n
   let tend = time[length(time)-1]
   let last = v(coutp)[length(v(coutp))-1]
+  let ln_end = v(xcoarse.ln)[length(time)-1]
+  let held = (last gt held_high) + (ln_end lt 0.1)*(last lt 0.2*vddv)
   set tend_s = "$&tend"
   set last_s = "$&last"
+  set held_s = "$&held"
   destroy all
   if $tend_s < 3.49n
-    set bad = 1
+    if $held_s = 0
+      set bad = 1
+    end
   end
   if $last_s > vddv/2
     set hi_s = "$&mid"
@@ -357,6 +389,8 @@ set values = ( $values "$&ctrip_mv" )
 * clock-to-valid at code 256, 0.1 mV (fine) and 1 mV (coarse) past the trip points, both signs
 * The controller samples 2.5 ns after the comparator clock, less 0.3 ns of clock-to-output and 20 ps
 * of bridge, so the fine output must be valid 2.18 ns after the 50% point of clk.
+delete all
+save inp inn outp cinp cinn coutp clk xfine.lp xfine.ln
 alter vt8 dc = $vdd_v
 foreach bit 0 1 2 3 4 5 6 7
   alter vt$bit dc = 0
