@@ -75,9 +75,17 @@ cload_d outd 0 5f
 * Plain Newton steps never converge at the first point, so every run goes to gmin stepping at once.
 .options noopiter
 .control
-save topp topn outf outd xfloat.lp xfloat.ln xdriven.lp xdriven.ln
 set vdd_v = "$&vddv"
 set bad = 0
+
+* A driven trial ends as soon as its decision is held (outd risen or ln fallen). A floating trial
+* pauses after its second decision and goes on only when the first two votes differ.
+let held_high = 0.8*vddv
+set held_high_s = "$&held_high"
+stop when v(outd) > $held_high_s
+stop when v(xdriven.ln) < 0.1
+stop when time > 20.05n when time < 20.1n
+save topp topn outf outd xfloat.lp xfloat.ln xdriven.lp xdriven.ln
 
 * step-1 transfer from d to the top-plate difference, comparator idle
 alter vfgate dc = 0
@@ -98,9 +106,12 @@ alter vfgate dc = 1
 *
 * Each search keeps a bracket of decisions, as a bisection would, and places its trials as the
 * comp testbench does, by the latch's regeneration time (first decision of a floating trial).
-* The driven search spans +-40 mV to 2 uV and the floating one +-3 mV round the driven trip to
-* 12 uV. The floating search starts at the driven trip and takes the driven search's last gap
-* and time as its first slope.
+* The driven search spans +-40 mV to 4 uV and the floating one +-3 mV round the driven trip to
+* 12 uV. The driven inputs pass through "$&" with six digits, so they move on a 2 uV grid, and
+* no driven input is tried twice. The floating search starts at the driven trip, with the driven
+* search's last gap and time as its first slope, and moves at least 25 uV, doubling, until it
+* has a decision on each side. At code 96 it starts one code-256 shift above the driven trip
+* instead, with the last gap and time of the code-256 floating search as its first slope.
 set codes = ( 256 96 )
 set shifts = ( )
 let tau = 50p
@@ -124,7 +135,7 @@ foreach code $codes
       let lo = -40m
       let hi = 40m
       let guess = 0
-      let resolution = 2u
+      let resolution = 4u
       let t_clock = 0.35n
     else
       alter vfgate dc = 1
@@ -134,6 +145,12 @@ foreach code $codes
       let lo = trip_driven - 3m
       let hi = trip_driven + 3m
       let guess = trip_driven
+      if c = 96
+        let guess = trip_driven + $shifts[1]*1u
+        let near_gap = float_gap
+        let near_time = float_time
+        let near_tau = float_tau
+      end
       let resolution = 12u
       let t_clock = 12.85n
     end
@@ -143,8 +160,6 @@ foreach code $codes
     * search state: regeneration time and Illinois weight of each end, -1 before its first trial
     let t_lo = -1
     let t_hi = -1
-    let resolved_lo = 1
-    let resolved_hi = 1
     let w_lo = 1
     let w_hi = 1
     let side_prev = 0
@@ -160,11 +175,17 @@ foreach code $codes
         alter vdn dc = $&vn
         tran 20p 2.6n
         let tend = time[length(time)-1]
-        let votes = 3*(v(outd)[length(v(outd))-1] gt $vdd_v/2)
+        let last = v(outd)[length(v(outd))-1]
+        let ln_end = v(xdriven.ln)[length(time)-1]
+        let held = (last gt held_high) + (ln_end lt 0.1)*(last lt 0.2*vddv)
+        let votes = 3*(last gt $vdd_v/2)
         * An unresolved latch is forced past the thresholds at 2.55 ns, and its time is then
         * extrapolated from the split it has reached.
         let split = abs(v(xdriven.lp) - v(xdriven.ln))
-        meas tran split_end find split at=2.55n
+        let split_end = 1.2
+        if tend > 2.55n
+          meas tran split_end find split at=2.55n
+        end
         let split = split + 1.2*(time gt 2.55n)
         meas tran t_a when split=0.12 rise=1
         meas tran t_b when split=0.48 rise=1
@@ -173,9 +194,12 @@ foreach code $codes
         set ta_s = "$&t_a"
         set tb_s = "$&t_b"
         set end_s = "$&split_end"
+        set held_s = "$&held"
         destroy all
         if $tend_s < 2.59n
-          set bad = 1
+          if $held_s = 0
+            set bad = 1
+          end
         end
       else
         let d = trial/$k_s
@@ -184,8 +208,7 @@ foreach code $codes
         let tend = time[length(time)-1]
         meas tran o1 find v(outf) at=15.02n
         meas tran o2 find v(outf) at=20.02n
-        meas tran o3 find v(outf) at=25.02n
-        let votes = (o1 gt $vdd_v/2) + (o2 gt $vdd_v/2) + (o3 gt $vdd_v/2)
+        let votes = (o1 gt $vdd_v/2) + (o2 gt $vdd_v/2)
         * An unresolved latch is forced past the thresholds at 15 ns, and its time is then
         * extrapolated from the split it has reached.
         let split = abs(v(xfloat.lp) - v(xfloat.ln))
@@ -198,33 +221,53 @@ foreach code $codes
         set ta_s = "$&t_a"
         set tb_s = "$&t_b"
         set end_s = "$&split_end"
-        destroy all
-        if $tend_s < 25.09n
+        if $tend_s < 20.05n
           set bad = 1
         end
+
+        * third decision, only when the first two differ
+        if $votes_s = 1
+          let pauses = 0
+          while pauses < 50
+            if $tend_s gt 25.09n
+              break
+            end
+            resume
+            let tend = time[length(time)-1]
+            set tend_s = "$&tend"
+            let pauses = pauses + 1
+          end
+          if $tend_s < 25.09n
+            set bad = 1
+          else
+            meas tran o3 find v(outf) at=25.02n
+            let votes = votes + (o3 gt $vdd_v/2)
+            set votes_s = "$&votes"
+          end
+        end
+        destroy all
       end
       let tries = tries + 1
+      * The forced crossing falls a few ps before the forcing time, so the split reached by then,
+      * not the time, tells whether the latch resolved.
       let t_now = $ta_s
-      let resolved = 1
-      let t_forced = 2.54n
+      let t_forced = 2.55n
       if $floating = 1
-        let t_forced = 14.99n
+        let t_forced = 15n
       end
-      if t_now > t_forced
-        let resolved = 0
+      if $end_s < 0.12
         let split_now = $end_s
         if split_now < 1e-9
           let split_now = 1e-9
         end
-        let t_now = t_now + tau*ln(0.12/split_now)
+        let t_now = t_forced + tau*ln(0.12/split_now)
       end
-      if $tb_s > $ta_s
+      if $end_s > 0.48
         let tau = ($tb_s - $ta_s)/ln(4)
       end
       if $votes_s > 1.5
         let hi = trial
         let t_hi = t_now
-        let resolved_hi = resolved
         let side = 1
         let w_hi = 1
         if side_prev = 1
@@ -233,7 +276,6 @@ foreach code $codes
       else
         let lo = trial
         let t_lo = t_now
-        let resolved_lo = resolved
         let side = -1
         let w_lo = 1
         if side_prev = -1
@@ -252,10 +294,8 @@ foreach code $codes
       let estimate = (lo + hi)/2
       if t_lo > 0
         if t_hi > 0
-          if resolved_lo*resolved_hi = 1
-            let ratio = w_lo/w_hi*exp((t_hi - t_lo)/tau)
-            let estimate = lo + (hi - lo)*ratio/(1 + ratio)
-          end
+          let ratio = w_lo/w_hi*exp((t_hi - t_lo)/tau)
+          let estimate = lo + (hi - lo)*ratio/(1 + ratio)
         end
       end
       if near_gap > 0
@@ -278,6 +318,26 @@ foreach code $codes
           end
         end
       end
+      * floating search still on one side: at least 25 uV out, doubling
+      if $floating = 1
+        let reach = 25u*2^(tries - 1)
+        if t_lo < 0
+          if hi - reach < estimate
+            let estimate = hi - reach
+          end
+          if estimate < (lo + hi)/2
+            let estimate = (lo + hi)/2
+          end
+        end
+        if t_hi < 0
+          if lo + reach > estimate
+            let estimate = lo + reach
+          end
+          if estimate > (lo + hi)/2
+            let estimate = (lo + hi)/2
+          end
+        end
+      end
       if same > 2
         let estimate = (lo + hi)/2
       end
@@ -291,6 +351,22 @@ foreach code $codes
       end
       if trial > hi - 0.1*resolution
         let trial = hi - 0.1*resolution
+      end
+
+      * driven inputs on the 2 uV grid, closed when no grid point is left inside
+      if $floating = 0
+        let trial = 2u*floor(trial/2u + 0.5)
+        let first = 2u*ceil((lo + 0.2u)/2u)
+        let final = 2u*floor((hi - 0.2u)/2u)
+        if trial < first
+          let trial = first
+        end
+        if trial > final
+          let trial = final
+        end
+        if first > final + 0.2u
+          let gap = 0
+        end
       end
       if tries > 30
         echo "search $floating at code $code did not close"
@@ -309,6 +385,11 @@ foreach code $codes
       let trip_driven = (lo + hi)/2
     else
       let trip_float = (lo + hi)/2
+      if c = 256
+        let float_gap = near_gap
+        let float_time = near_time
+        let float_tau = near_tau
+      end
       if abs(trip_float - lo0) lt 20u
         set bad = 1
       end
