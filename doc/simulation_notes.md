@@ -102,3 +102,63 @@ These are the simulator traps met while building the benches, and how each bench
   same circuit, had passed. scripts/reduce_netlist.tcl now sorts the devices and names them in
   that order, so every build simulates the same netlist. The stop itself had the 1.25e-21 s
   signature above.
+
+## Run time of the comparator benches
+
+Nearly all the time of the comp and comp_fine_float benches goes into trip searches, one
+transient for each decision, so we made each trial cheaper and dropped the trials that cannot
+move a bracket. The 20 ps step ceiling stays. With 50 ps on the driven trials and 100 ps on the
+floating ones, the trips of comp_fine_float at code 96 moved by 165 uV (driven) and 105 uV
+(floating) at tt (`v1_comp_fine_float_tt`), because the large trim imbalance there makes the
+regeneration sensitive to the integration step.
+
+- A trial ends once its decision is held. A `stop when` breakpoint ends it when outp has passed
+  80% of vdd or ln has fallen below 0.1 V while the clock is still high. A latch still open at
+  the falling edge runs to the end as before. The steps up to the stop are those of the full
+  run, so the decisions are the same, and a comp trial at tt costs about 0.55 s instead of 1.0 s.
+- A floating trial of comp_fine_float pauses just after its second vote and resumes for the
+  third only when the first two differ, because two equal votes already make the majority that
+  the controller takes.
+- `$&` hands a value to `alter` with six digits, so the driven inputs move on a 2 uV grid, and
+  the old searches simulated some inputs twice (44 of the 196 comp trials at ss_cold). The
+  searches now place their trials on that grid and stop when the bracket holds two neighbouring
+  grid points. A trip is the midpoint of two grid points and can differ from the old one by 1 uV.
+- A latch that has not resolved is forced past both thresholds at 2.7 ns (2.55 ns and 15 ns in
+  comp_fine_float), and the interpolated crossing falls a few ps earlier. The search took such a
+  latch as resolved, and its forced t_b set the time constant. The split at the forcing time now
+  decides, which took comp at ss_cold from 143 to 125 trials.
+- comp_fine_float starts the code-96 floating search one code-256 shift above the driven trip. A
+  floating search with decisions on one side only moves out by at least 25 uV, doubling, where it
+  used to creep by a few uV at ss_cold.
+
+comp_fine_memory is unchanged. It reads both decisions at the controller's fixed times, so its
+trials cannot end early, and it takes 37 to 50 s a corner.
+
+The CPU seconds are the user time of `signoff sim` under `/usr/bin/time`, on a machine shared
+with other work. The load changed during the day, by up to a third on the same deck (the old
+comp_fine_float at ff_hot took 241 s in the morning and 316 s beside the new one), so the old and
+the new deck of each bench below ran side by side. Every figure comes from the schematic
+comparators, and in comp_fine_float from the extracted fine array. The run folders are under
+`build/scratch/`.
+
+| Bench, corner | CPU s before | CPU s after | Figures before | Figures after |
+|---|---|---|---|---|
+| comp_fine_float, tt | 235 (`pair_orig_comp_fine_float_tt`) | 204 (`pair_new_comp_fine_float_tt`) | shift 0.2279 mV, gain change 1.810% | shift 0.2282 mV, gain change 1.813% |
+| comp_fine_float, ss_cold | 503 (`pair_orig_comp_fine_float_ss_cold`) | 289 (`pair_new_comp_fine_float_ss_cold`) | shift 0.0732 mV, gain change -0.786% | shift 0.0786 mV, gain change -0.843% |
+| comp_fine_float, ff_hot | 317 (`pair_orig_comp_fine_float_ff_hot`) | 264 (`pair_new_comp_fine_float_ff_hot`) | shift 0.1847 mV, gain change -0.475% | shift 0.1843 mV, gain change -0.486% |
+| comp, tt | 153 (`pair_orig_comp_tt`) | 73 (`pair_new_comp_tt`) | steps 0.05586 to 0.0906 mV, reach 20.6054 mV, valid 1.20789 ns | steps 0.056 to 0.090 mV, reach 20.605 mV, valid 1.20729 ns |
+| comp, ss_cold | 210 (`pair_orig_comp_ss_cold`) | 149 (`pair_new_comp_ss_cold`) | steps 0.039903 to 0.0721 mV, reach 15.5768 mV, valid 2.06991 ns | steps 0.040 to 0.072 mV, reach 15.577 mV, valid 2.06558 ns |
+| comp, ff_hot | 121 (`pair_orig_comp_ff_hot`) | 59 (`pair_new_comp_ff_hot`) | steps 0.07734 to 0.108 mV, reach 25.6029 mV, valid 0.936631 ns | steps 0.078 to 0.108 mV, reach 25.603 mV, valid 0.937033 ns |
+
+The floating shift agrees within 5.3 uV, inside the 12 uV to which the floating search closes.
+The step-1 transfer, the coarse trip, the integration time and the noise figures are unchanged to
+the last digit. The valid time moves by up to 4 ps because it is measured 0.1 mV from the mid-code
+trip, which itself moved by up to 0.7 uV. Run at other times, comp took 141, 209 and
+148 s before (`before_comp_*`) and 55, 114 and 47 s after (`v5_comp_*`), with 119, 196 and 125
+fine trials before and 86, 125 and 85 after.
+
+comp_fine_float gains much less, about 28% over the three corners and 42% at ss_cold. Each
+floating trial spends about 60% of its time (9.6 of 15.5 s at tt) in the 12.8 ns that set up the
+array before the first vote, at the 20 ps ceiling, and the floating searches still need 9 to 13
+trials, because near the trip the second and third votes often overrule the first and the
+regeneration time of the first vote no longer points at the majority's trip.
