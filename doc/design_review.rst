@@ -100,7 +100,12 @@ the schematic, unless it says otherwise.
      - ``tb_ctrl`` checks the rounded RA code against an ideal front end: passes. ``cal``
        gives 0.016 mV after calibration at the three corners and at most 0.578 mV over the
        20 seeds, now that its bisection decides with the calibration's timing (DR15): met.
-       Runs with added offsets from 0.05 to 0.95 mV are not built yet (pending).
+       ``make added-offsets`` runs cal with 0.05, 0.35, 0.65 and 0.95 mV and +-12 mV added
+       at the RA input at ss_cold and ff_hot (doc/added_offsets.md, extracted array): the
+       residual after calibration is 0.016 to 0.422 mV across the step and 0.141 to 0.641 mV
+       at +-12 mV, where the trim runs 10 to 11 codes from mid-code. The 0.641 mV at +12 mV
+       and ff_hot is somewhat more than half a step; the row's 1.5 mV holds. One run
+       (0.35 mV at ff_hot) stopped with "timestep too small" and gave no figure.
    * - DR9
      - medium
      - At ff_hot with the input at 1.0 V the boosted gate reached 2.2 V, and at turn-off the
@@ -275,8 +280,12 @@ Two more cases came out of the runs on the drawn array and the new interp measur
      - The extracted coupling table, summed by hand: the worst control net differs by
        0.0001 fF between the plates. The fine_array bench with equal residues: 0.039, 0.111
        and -0.008 mV (scratch runs, extracted), 0.016, 0.037 and -0.005 mV after the screens
-       of DR21. The shields cost a quarter of the step-1 attenuation (step1_attenuation,
-       pending). The whole-ADC and reduced benches now run on the extraction.
+       of DR21. The whole-ADC and reduced benches now run on the extraction. The shields and
+       the floating units set the step-1 attenuation: each of the 124 floating units adds
+       1.97 fF in series (its bottom plate carries about 1.5 fF to vss of 2.5 fF), the top
+       plate's own wiring 62 fF and the comparator 15 fF. step1_attenuation reads 0.046, 0.049
+       and 0.044 as drawn and 0.056 with every shield removed, so it is out of reach in this
+       floorplan (four attempts, doc/failures/fine_array_step1_attenuation.md, pending).
    * - DR21
      - high
      - On the extracted array the step-1 decision moved with the residues: with residues of
@@ -287,12 +296,15 @@ Two more cases came out of the runs on the drawn array and the new interp measur
        short, which collapses rap and ran as the vcm switches open, couples unequally onto the
        held plates as well.
      - A 0.2 um vss Metal5 line runs along every row gap where a CDAC_U plate faces a CDAC_L
-       one, and across the column gaps of module 3, mirrored like the placement. The RA lines
-       are not yet balanced.
-     - Own row ``step1_centre`` in signoff/fine_array.toml, at most 0.03 mV either way. Without
-       the RA short -0.007, 0.002 and -0.003 mV; the bench now closes the short as a conversion
-       does and reads 0.052, 0.049 and 0.044 mV, missed (pending,
-       doc/failures/fine_array_step1_balance.md).
+       one, and across the column gaps of module 3, mirrored like the placement. su_b coupled
+       2.6 fF more to rap than to ran, because the residue line above it is rap in four strips
+       and ran in three; a vss Metal3 screen now runs under su_b, and the residue lines are
+       0.2 um wide and spaced 0.5 um.
+     - Own row ``step1_centre`` in signoff/fine_array.toml, at most 0.03 mV either way, with
+       the bench closing the RA output short as a conversion does: 0.052, 0.049 and 0.044 mV
+       before the su_b screen, 0.026, 0.025 and 0.019 mV after it (scratch runs of the
+       fine_array bench, extracted), met but held open until the comparator is drawn
+       (doc/failures/fine_array_step1_balance.md).
    * - DR20
      - high
      - In interp at tt the two bisected step-2 thresholds see top-plate differences of

@@ -42,8 +42,10 @@ with its reason. `.ci/run` does all of this on a clean clone.
 
 `make crossed` runs each block's shortest bench once at the crossings of process, supply and
 temperature that the locked corners leave out, and with the passives crossed against the
-transistors, and writes `doc/crossed_corners.md` (ra, bootstrap, cdac_coarse and comp so far). It is
-not part of CI.
+transistors, and writes `doc/crossed_corners.md` (ra, bootstrap, cdac_coarse and comp so far).
+`make added-offsets` runs the cal bench at ss_cold and ff_hot with offsets added at the RA input
+across one trim step and at both ends of the trim's reach, and writes `doc/added_offsets.md`.
+Neither is part of CI.
 
 ## Results
 
@@ -119,7 +121,7 @@ The interpolating array is drawn by `layout/fine_array.tcl` in Magic: both sub-a
 (CDAC_U and CDAC_L, 63 units of 8 fF on each side) interleaved in seven modules about a common
 centre, a ring of dummy units on vss, and every unit with its own sampling switch and link, so
 each group's bottom wiring scales with its units. It passes the kit's DRC with no error and matches
-its schematic in LVS. Signoff gives an area of 20159 um2 and 2148 fF of wiring capacitance
+its schematic in LVS. Signoff gives an area of 20307 um2 and 2155 fF of wiring capacitance
 (extracted). The picture is drawn from the GDS by `layout/plot_fine_array.py`.
 
 `make layout` also extracts the array with `layout/extract.tcl` (flat, capacitance only) and
@@ -137,13 +139,21 @@ adc_dc bench on it read a level 9 codes off. Every strip now lies under vss Meta
 Metal3 fences, the bottom-plate lines run under that shield, and the halves are mirrored
 (doc/failures/fine_array_top_coupling.md). Then the step-1 decision still moved with the
 residues, because CDAC_L plates that start to sample kick the held CDAC_U plates beside them.
-A vss Metal5 line now runs in every gap where a CDAC_U plate faces a CDAC_L one
-(doc/failures/fine_array_step1_balance.md). The step-1 difference is 0.016, 0.037 and
--0.005 mV at tt, ss_cold and ff_hot with no residue, and -0.007, 0.002 and -0.003 mV with
-residues of -200 and +200 mV before the RA output short closes (scratch runs of the fine_array
-bench on the extraction). The screens and shields cost about a third of the step-1
-attenuation. Every bench of signoff/adc.toml that contains the fine array now simulates this
-extraction.
+A vss Metal5 line now runs in every gap where a CDAC_U plate faces a CDAC_L one, and a vss
+Metal3 line between the sampling gate line su_b and the residue line below it, which had
+coupled 2.6 fF more to rap than to ran (doc/failures/fine_array_step1_balance.md). With
+residues of -200 and +200 mV and the RA output short closed as in a conversion, the step-1
+difference is 0.026, 0.025 and 0.019 mV at tt, ss_cold and ff_hot against 0.03 (scratch runs
+of the fine_array bench on the extraction). Every bench of signoff/adc.toml that contains the
+fine array simulates this extraction.
+
+Two rows stay out of reach in this floorplan. The step-1 attenuation is 0.046, 0.049 and
+0.044 against 0.12: each of the 124 units that float at step 1 hangs its bottom plate's
+2.5 fF in series with its 8 fF on the top plate, and even with every shield removed the
+drawing reaches only 0.056 (doc/failures/fine_array_step1_attenuation.md). The same
+bottom-plate load makes each sampling sub-array load the RA with about 850 fF instead of the
+560 fF of the budget, so the RA settles too slowly at ss_cold
+(doc/failures/ra_settling_drawn_array.md).
 
 ## CPU time
 
@@ -187,5 +197,5 @@ figures for every run.
 | `scripts/` | Tcl measurements (sine fit, level error, trip points, thresholds) and helpers |
 | `tests/` | RTL tests, measurement tests, `cases/` with the test inputs, `faults/` with the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
-| `corners/` | the crossed-corner configuration that `make crossed` runs |
+| `corners/` | the configurations that `make crossed` and `make added-offsets` run |
 | `doc/` | the datasheet, the design review, notes on design failures and on the simulator |

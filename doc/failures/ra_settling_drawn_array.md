@@ -44,11 +44,37 @@ ss_cold passes 0.05 mV because the bias lines carry 1.5 times the gate. The conv
 power would rise from 0.396 to about 0.55 mW against 0.6. Withdrawn: the load, not the RA, is
 out of its budget.
 
+## Attempt 2: a lighter residue line
+
+The fine array's residue lines were narrowed to 0.2 um, spaced 0.5 um and their spines moved
+apart, which took each line from about 287 to 250 fF and the coupling between them from 122 to
+71 fF (fine array layout, doc/failures/fine_array_step1_attenuation.md). With the RA as it
+stands the ra bench reads 0.329, 0.800 and 0.120 mV, tau 3.81, 4.46 and 3.27 ns (scratch runs
+of the ra bench on that extraction). Kept, because it costs nothing elsewhere; ss_cold and tt
+still miss. Lifting the strips 0.3 um cut the lines to about 210 fF and the error to 0.256,
+0.662 and 0.085 mV, but broke the step-1 centre and was withdrawn.
+
+## Attempt 3: the RA scaled by 1.5 into the lighter lines
+
+Attempt 1's RA, with its load resistors widened to 1.5 um at the old length so that every
+resistance falls by exactly 1.5, on attempt 2's array. ra bench, scratch runs of 2026-12-21:
+
+| corner | settling error (mV) | hot-low margin (mV) | start-up error (mV) |
+|---|---|---|---|
+| tt | 0.030 | 74.6 | 0.022 |
+| ss_cold | 0.230 | 103.0 | 0.052 |
+| ff_hot | 0.070 | 48.7 | 0.044 |
+
+ss_cold still misses, the hot-low margin at ff_hot and the start-up error at ss_cold miss as
+in attempt 1, and the analog power would rise by about 0.14 mW. Withdrawn.
+
 ## Status
 
-Open. The ra bench now reads the RA outputs instead of the group bottom plates, because the
+Open, with three recorded attempts. Each sampling sub-array loads the RA with about 850 fF
+where the budget counted 560 fF, and the residue lines add 250 fF more, so the RA would need
+about 1.7 times its current, and the power and headroom that go with it, to settle in 22.5 ns
+at ss_cold. The ra bench now reads the RA outputs instead of the group bottom plates, because the
 extracted array keeps no group nets. The plates follow the outputs through their sampling
-switches with time constants under 0.1 ns, so the figure is the same one. The fixes left are a
-residue line with less capacitance to the shield (wider spacing or a higher metal over the
-strips), or more current in the RA. The converter's analog power, 0.396 mW against 0.6 mW,
-leaves room for the latter.
+switches with time constants under 0.1 ns, so the figure is the same one. What is left is the units' own
+bottom-plate parasitic, which is also what sets step1_attenuation, so the two rows wait on the
+same change of floorplan.
