@@ -54,13 +54,25 @@ These are the simulator traps met while building the benches, and how each bench
   (reltol times the node voltage, plus vntol), so it matters only for nodes near 0 V, such as
   the comparator's discharged dp, dn and tail while its latch regenerates, and every node above
   0.1 V stays under reltol as before, the fine top plates (0.9 V, 90 uV) among them. itl4 is the
-  iteration limit of a timepoint; it only matters where a step would otherwise be given up. The
-  0.65 mV deck needed the second, the chgtol deck the first. Neither is traced to one node. The
-  whole-ADC configuration runs with both. With them the cal trips and trims were identical at
-  tt and ss_cold and the adc_dc codes identical at tt and ss_cold. KLU, which refactors with the
-  pivots of an earlier factorization, is no longer used either; on Sparse the cal run at tt
-  took 159 s against 150 s on KLU. The runs of this table are scratch runs of 2026-12-21 on the
-  extracted array.
+  iteration limit of a timepoint; it only matters where a step would otherwise be given up.
+  With both, the cal trips and trims and the adc_dc codes were identical at tt and ss_cold.
+  Yet on the trapezoidal rule the cal bench at ss_cold over the 20 mismatch seeds still
+  stopped twice (samples 1 and 5, at 0.267 us and later), and the added-offset run at ff_hot
+  with 0.35 mV once. With Gear and the same two settings all 21 runs at ss_cold ran through
+  (offset after calibration at most 0.484 mV over the seeds), so the whole-ADC configuration
+  now runs `method=gear vntol=1e-5 itl4=200 xtrtol=12`.
+
+  The likely reason is the latch itself. Its nodes carry a few femtofarads, so the truncation
+  error lets the step reach 0.1 to 0.2 ns, many times the regeneration time constant, while
+  the latch sits near balance. For a growing mode and a step that long the trapezoidal rule's
+  factor per step tends to -1, so the computed imbalance flips sign from step to step, while
+  Gear's factor tends to zero. Against trap, Gear leaves the cal trips and trims identical at
+  tt and ss_cold and the adc_dc codes identical at ss_cold. At tt one of the seven adc_dc codes
+  moved from 384 to 383; its input, -0.199987 V, lies 0.008 LSB above the converter's ideal
+  383/384 transition. Gear costs about a tenth more timepoints than trap on the cal bench.
+  KLU, which refactors with the pivots of an earlier factorization, is no longer used either;
+  on Sparse the cal run at tt took 159 s against 150 s on KLU. The runs above are scratch runs
+  of 2026-12-21 on the extracted array.
 - A control-block loop that waits for the next conversion must be bounded by count and must
   stop when a measurement comes back stale. The interp loop once ran on for over 50 minutes
   after its transient had stopped early, appending the last record again and again.
@@ -88,8 +100,9 @@ These are the simulator traps met while building the benches, and how each bench
   from 0.730 to 0.607 LSB. d_cosim now and then reports "XSPICE time is behind vtime" when a
   step that followed a clock event is rejected. The controller's outputs keep their 0.3 ns
   delay from the event, and no input event is lost, which d_cosim would report as well.
-- The integration method is trapezoidal (`method=trap`), not Gear. With the event clock, the cal
-  bench at tt took 7496 accepted timepoints instead of 9481. On adc_dc the codes were identical
+- The integration method was trapezoidal (`method=trap`) for a while, and is Gear again since
+  the stops above. With the event clock, trap took the cal bench at tt through 7496 accepted
+  timepoints instead of Gear's 9481. On adc_dc the codes were identical
   to Gear's at tt and ss_cold, and each run took about 560 s instead of 711 s (two runs at a
   time on a shared machine; 969 s in the last CI run). On interp at tt every top-plate difference
   agreed within 5 uV and the figure was 0.738 LSB against 0.730, with one probe of threshold 8
