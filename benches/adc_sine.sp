@@ -17,7 +17,9 @@ rclks clk_s_s clk_s 50
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
-.tran 1n 4.1u uic
+* Steps capped at 0.1 ns: runs that stopped with "timestep too small" had stepped 0.1 to 0.2 ns
+* into the fine comparator's regeneration (doc/simulation_notes.md).
+.tran 1n 4.1u 0 0.1n uic
 .save v(done) v(codev) v(cal_valid) v(vsup_s) i(vsup) i(vrefp) i(vrefn) i(vcm)
 
 .control

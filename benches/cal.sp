@@ -3,7 +3,9 @@
 .include benches/cal_common.inc
 vsteps steps 0 0
 
-.tran 1n 1.7u uic
+* Steps capped at 0.1 ns: runs that stopped with "timestep too small" had stepped 0.1 to 0.2 ns
+* into the fine comparator's regeneration (doc/simulation_notes.md).
+.tran 1n 1.7u 0 0.1n uic
 
 .control
 run

@@ -5,7 +5,9 @@
 vsteps steps 0 {vddd}
 
 * Sparse: under KLU this bench stopped on a too small timestep in the step-3 phase at tt
-.tran 1n 4.35u uic
+* Steps capped at 0.1 ns: runs that stopped with "timestep too small" had stepped 0.1 to 0.2 ns
+* into the fine comparator's regeneration (doc/simulation_notes.md).
+.tran 1n 4.35u 0 0.1n uic
 
 .control
 run

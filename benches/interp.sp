@@ -112,7 +112,9 @@ rclks clk_s_s clk_s 50
 ven en_s 0 pwl(0 0 20n 0 20.1n {vddd})
 ren en_s en 50
 
-.tran 1n 7.8u uic
+* Steps capped at 0.1 ns: runs that stopped with "timestep too small" had stepped 0.1 to 0.2 ns
+* into the fine comparator's regeneration (doc/simulation_notes.md).
+.tran 1n 7.8u 0 0.1n uic
 .save v(cal_valid) v(done) v(finished) v(tsw) v(clkf) v(xpos) v(ftopp) v(ftopn)
 + v(f5) v(f4) v(f3) v(f2) v(f1) v(f0)
 + v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(dx6) v(dx5) v(dx4) v(dx3) v(dx2) v(dx1) v(dx0)

@@ -24,10 +24,10 @@ These are the simulator traps met while building the benches, and how each bench
 - A mid-line `*` is not a comment in a netlist; device comments start with `;` or `$`.
 - The whole-ADC benches start with `uic`. Their operating point does not converge with the
   arrays' floating top plates, and ngspice then gives up the transient.
-- The transient benches run with a 1 ns step ceiling (`.tran 1n`) instead of 0.1 ns. The edges
-  and the comparator's regeneration still set the step where it matters. On the whole-ADC
-  adc_dc bench, with the circuit as it stood before the 9-bit comparator trim, the seven codes
-  were identical with both settings at tt and at ss_cold.
+- The transient benches ran for a while with a 1 ns step ceiling (`.tran 1n`) instead of
+  0.1 ns, which saved about 15% with the seven adc_dc codes identical at tt and ss_cold (the
+  circuit before the 9-bit comparator trim). The benches with the controller are back at
+  0.1 ns, for the reason below.
 - Runs used to stop now and then with "timestep too small ... cause unrecorded" and a step of
   1.25e-21 s, the minimum step (1e-20 s at a 1 ns ceiling) cut once more by eight after a Newton
   failure. Every case examined was a fine-comparator decision on a small input, most at ss_cold:
@@ -57,22 +57,25 @@ These are the simulator traps met while building the benches, and how each bench
   iteration limit of a timepoint; it only matters where a step would otherwise be given up.
   With both, the cal trips and trims and the adc_dc codes were identical at tt and ss_cold.
   Yet on the trapezoidal rule the cal bench at ss_cold over the 20 mismatch seeds still
-  stopped twice (samples 1 and 5, at 0.267 us and later), and the added-offset run at ff_hot
-  with 0.35 mV once. With Gear and the same two settings all 21 runs at ss_cold ran through
-  (offset after calibration at most 0.484 mV over the seeds), so the whole-ADC configuration
-  now runs `method=gear vntol=1e-5 itl4=200 xtrtol=12`.
+  stopped twice (samples 1 and 5), the added-offset run at ff_hot with 0.35 mV once, and adc_dc
+  at tt on the redrawn array once. Gear with the same two settings ran all 21 cal runs at
+  ss_cold through, but in a CI run (of 76ad71f) interp at ss_cold stopped at 0.907 us and
+  cal_steps at ss_cold at 4.29 us, and one of the seven adc_dc codes at tt moved from 384 to 383
+  (its input lies 0.008 LSB above the ideal 383/384 transition).
 
-  The likely reason is the latch itself. Its nodes carry a few femtofarads, so the truncation
-  error lets the step reach 0.1 to 0.2 ns, many times the regeneration time constant, while
-  the latch sits near balance. For a growing mode and a step that long the trapezoidal rule's
-  factor per step tends to -1, so the computed imbalance flips sign from step to step, while
-  Gear's factor tends to zero. Against trap, Gear leaves the cal trips and trims identical at
-  tt and ss_cold and the adc_dc codes identical at ss_cold. At tt one of the seven adc_dc codes
-  moved from 384 to 383; its input, -0.199987 V, lies 0.008 LSB above the converter's ideal
-  383/384 transition. Gear costs about a tenth more timepoints than trap on the cal bench.
-  KLU, which refactors with the pivots of an earlier factorization, is no longer used either;
-  on Sparse the cal run at tt took 159 s against 150 s on KLU. The runs above are scratch runs
-  of 2026-12-21 on the extracted array.
+  What the stops share is the step. Each run had stepped 0.1 to 0.2 ns into the fine
+  comparator's regeneration, whose time constant is tens of picoseconds and whose few
+  femtofarads the truncation-error control hardly sees, and from there no smaller step
+  converged. The transient benches that contain the controller (cal, cal_steps, adc_dc,
+  adc_sine, interp) therefore cap the step at 0.1 ns (`.tran 1n T 0 0.1n`). With the cap, on
+  the trapezoidal rule with vntol and itl4 as above, every deck that had stopped ran through:
+  cal samples 1 and 5 at ss_cold, the 0.35 mV run at ff_hot, and the CI run's interp deck at
+  ss_cold (scratch runs of 2026-12-21), and the adc_dc codes on the redrawn array were
+  identical at tt and ss_cold to those of the Gear CI run. The cap costs about a third more CPU time on interp
+  (205 s against 155 s for its first 0.95 us, on a loaded machine). KLU, which refactors with
+  the pivots of an earlier factorization, is no longer used either; on Sparse the cal run at
+  tt took 159 s against 150 s on KLU. The runs above are scratch runs of 2026-12-21 on the
+  extracted array.
 - A control-block loop that waits for the next conversion must be bounded by count and must
   stop when a measurement comes back stale. The interp loop once ran on for over 50 minutes
   after its transient had stopped early, appending the last record again and again.
@@ -100,9 +103,8 @@ These are the simulator traps met while building the benches, and how each bench
   from 0.730 to 0.607 LSB. d_cosim now and then reports "XSPICE time is behind vtime" when a
   step that followed a clock event is rejected. The controller's outputs keep their 0.3 ns
   delay from the event, and no input event is lost, which d_cosim would report as well.
-- The integration method was trapezoidal (`method=trap`) for a while, and is Gear again since
-  the stops above. With the event clock, trap took the cal bench at tt through 7496 accepted
-  timepoints instead of Gear's 9481. On adc_dc the codes were identical
+- The integration method is trapezoidal (`method=trap`), not Gear. With the event clock, the cal
+  bench at tt took 7496 accepted timepoints instead of 9481. On adc_dc the codes were identical
   to Gear's at tt and ss_cold, and each run took about 560 s instead of 711 s (two runs at a
   time on a shared machine; 969 s in the last CI run). On interp at tt every top-plate difference
   agreed within 5 uV and the figure was 0.738 LSB against 0.730, with one probe of threshold 8
