@@ -129,8 +129,12 @@ the schematic, unless it says otherwise.
        cycle, and the integration is trapezoidal; together they cut about 40% of the
        timepoints with identical adc_dc codes (doc/simulation_notes.md). Signoff starts the
        benches in the order of the rows they carry, so interp starts after the 23 cal runs.
-       The run is still over its budget of 4 hours and 30 minutes (pending, figures in the
-       README).
+       Runs that stopped with "timestep too small" at fine-comparator decisions had stepped
+       0.1 to 0.2 ns into the latch's regeneration; the benches with the controller now cap
+       the step at 0.1 ns, with vntol 1e-5 and itl4 200, and the CI run of 54df907 had no
+       stopped run. The cap costs about a third: 23452 s and 59.4 minutes against the budget
+       of 4 hours and 30 minutes (pending, figures in the README). The comparator benches end
+       each trial once its decision is held.
 
 A second reading of the plan and the specification raised two more cases.
 

@@ -49,7 +49,7 @@ Neither is part of CI.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 8c77433 on 2026-12-20
+Every figure below comes from one `.ci/run` on a clean clone of commit 54df907 on 2026-12-21
 (the CI run: `signoff run signoff/adc.toml` and `signoff run signoff/fine_array.toml`). Every
 block is simulated from its schematic except the fine array, which every bench that contains it
 simulates from its extracted layout (Magic, capacitance only, reduced by
@@ -58,14 +58,14 @@ from the model, which is not built yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine) | at least 56 dB | 57.04 dB | | | met |
+| main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine) | at least 56 dB | 56.08 dB | | | met |
 | analog_power (adc_sine) | at most 0.6 mW | 0.396 mW | | | met |
-| dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.492 | 0.760 | 0.756 | met |
-| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | 0.425 (threshold 16) | 0.963 (threshold 32) | 0.362 (threshold 56) | missed at tt and ss_cold |
+| dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.490 | 0.759 | 0.723 | met |
+| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | 0.400 (threshold 32) | 0.832 (threshold 32) | 0.375 (threshold 56) | missed at ss_cold |
 | offset_before_cal (cal) | at most 12 mV | 0.125 mV | 0.125 mV | 0.375 mV | met |
 | offset_before_cal, worst of 20 seeds (cal) | at most 12 mV | 9.625 mV | | | met |
-| offset_after_cal (cal) | at most 1.5 mV | 0.203 mV | 0.047 mV | 0.422 mV | met |
-| offset_after_cal, worst of 20 seeds (cal) | at most 1.5 mV | 0.578 mV | | | met |
+| offset_after_cal (cal) | at most 1.5 mV | 0.078 mV | 0.016 mV | 0.172 mV | met |
+| offset_after_cal, worst of 20 seeds (cal) | at most 1.5 mV | 0.547 mV | | | met |
 | cal_time (cal) | at most 8 periods | 7.28 | 7.28 | 7.28 | met |
 | ra_gain_50mv (ra) | at least 0.8 | 0.971 | 0.965 | 0.972 | met |
 | ra_gain_75mv (ra) | at least 0.6 | 0.920 | 0.904 | 0.921 | met |
@@ -82,33 +82,38 @@ The project's own rows:
 |---|---|---|---|---|---|
 | ra_margin: pair Vds - Vdsat over +-2L (ra) | at least 50 mV | 253.6 | 214.0 | 294.3 | met |
 | ra_margin_hot_low: the same at 1.08 V, 85 C (ra) | at least 50 mV | 94.5 | 127.1 | 64.9 | met |
-| ra_settling: error 22.5 ns after 2L steps to +-1.5L and +-2L, drawn array as load (ra) | at most 0.16 mV | 0.495 | 1.095 | 0.204 | missed |
+| ra_settling: error 22.5 ns after 2L steps to +-1.5L and +-2L, drawn array as load (ra) | at most 0.16 mV | 0.329 | 0.800 | 0.120 | missed at tt and ss_cold |
 | ra_trim_reach (ra) | at least 14 mV | 17.18 | 16.44 | 17.17 | met |
 | ra_startup: offset 280 ns after enable against settled (ra) | at most 0.05 mV | 0.0004 | 0.0016 | 0.0020 | met |
-| cal_step_shift: trip point at each fine step against the whole array (cal_steps) | at most 0.1 LSB | 0.22 | 0.02 | 0.24 | missed at tt and ff_hot |
+| cal_step_shift: trip point at each fine step against the whole array (cal_steps) | at most 0.1 LSB | 0.24 | 0.02 | 0.30 | missed at tt and ff_hot |
 | bootstrap_stress: largest device voltage (bootstrap) | at most 1.5 V | 1.313 | 1.221 | 1.425 | met |
 | bootstrap_stress_cold_high: the same at 1.32 V, -40 C (bootstrap) | at most 1.5 V | 1.439 | 1.459 | 1.432 | met |
 | cdac_sampling_order: top switch open before the input switches (cdac_coarse) | at least 50 ps | 120.2 | 194.5 | 90.1 | met |
 | cdac_reference_gap: input switches open before a reference closes (cdac_coarse) | at least 100 ps | 327.1 | 633.8 | 193.2 | met |
-| comp_trim_step: largest fine comparator trim step (comp) | at most 0.12 mV | 0.091 | 0.072 | 0.108 | met |
-| comp_trim_monotonic: smallest step (comp) | at least 0.01 mV | 0.056 | 0.040 | 0.077 | met |
+| comp_trim_step: largest fine comparator trim step (comp) | at most 0.12 mV | 0.090 | 0.072 | 0.108 | met |
+| comp_trim_monotonic: smallest step (comp) | at least 0.01 mV | 0.056 | 0.040 | 0.078 | met |
 | comp_trim_reach (comp) | at least 14 mV | 20.61 | 15.58 | 25.60 | met |
 | comp_valid_ns: clock to valid with 0.1 mV (comp) | at most 2.1 ns | 1.21 | 2.07 | 0.94 | met |
 | comp_offset_sigma, 20 seeds (comp_fine_offset) | at most 3.5 mV | 5.19 | | | missed |
-| comp_float_shift: floating minus driven trip, drawn array (comp_fine_float) | at most 0.5 mV | 0.228 | 0.073 | 0.185 | met |
+| comp_float_shift: floating minus driven trip, drawn array (comp_fine_float) | at most 0.5 mV | 0.170 | 0.081 | 0.149 | met |
 | comp_memory: trip after a high minus after a low decision (comp_fine_memory) | at most 0.05 mV | 0.000 | 0.114 | 0.003 | missed at ss_cold |
-| step1_attenuation: slope against both residues (fine_array, extracted array, schematic comparator) | at least 0.12 | 0.047 | 0.050 | 0.045 | missed |
-| step1_centre: step-1 difference with residues of -200 and +200 mV (fine_array, extracted array) | within 0.03 mV | 0.052 | 0.049 | 0.044 | missed |
-| u_hold_droop: CDAC_U's droop over its longer hold (fine_array, extracted array) | at most 0.05 LSB | 0.0014 | 0.0019 | 0.014 | met, held open until the comparator is drawn |
+| step1_attenuation: slope against both residues (fine_array, extracted array, schematic comparator) | at least 0.12 | 0.046 | 0.049 | 0.044 | missed, out of reach in this floorplan |
+| step1_centre: step-1 difference with residues of -200 and +200 mV, RA short closed (fine_array, extracted array) | within 0.03 mV | 0.026 | 0.025 | 0.019 | met, held open until the comparator is drawn |
+| u_hold_droop: CDAC_U's droop over its longer hold (fine_array, extracted array) | at most 0.05 LSB | 0.0006 | 0.0007 | 0.012 | met, held open until the comparator is drawn |
 
-The fine comparator now equalises dp and dn in reset, which removed the memory of its previous
-decision that its own bench (comp_fine_memory) found at tt. That memory was too small to explain
-the interp misses. The step-1 error that remained came from the drawn array, where CDAC_L
-plates kicked the held CDAC_U plates beside them, and vss screens between them mend it (DR21 in
-doc/design_review.rst). interp now bisects over 2 LSB, so a threshold that far off still gives
-a figure. Its misses at tt and ss_cold lie at step 1 and 2. With equal and opposite residues the
-step-1 top-plate difference is 0.12 to 0.26 mV off zero, partly from the RA output short coupling
-onto the held plates (doc/failures/interp_step2_thresholds.md).
+interp at tt reads exactly its limit, 0.400 LSB, and misses at ss_cold by 0.43 LSB at
+threshold 32, the step-1 threshold. Step 1 decides on two units, and the drawn array's step-1
+attenuation of 0.044 to 0.049 turns every fixed error on the top plates, the comparator trim's
+half step among them, into about 1 LSB for each 0.3 mV (cal_step_shift shows the same at the
+trip points). The RA settles too slowly into the drawn array at ss_cold as well. Both come from
+the units' own bottom-plate load and are out of reach in this floorplan (doc/failures/).
+
+The runs that stopped now and then with "timestep too small" at fine-comparator decisions had
+stepped 0.1 to 0.2 ns into the latch's regeneration. The benches with the controller cap the
+step at 0.1 ns, and the whole-ADC configuration sets vntol 1e-5 and itl4 200; the CI run above
+had no stopped run (doc/simulation_notes.md). `make added-offsets` records calibration with
+offsets added at the RA input (doc/added_offsets.md): the residual is at most 0.42 mV across
+one trim step and 0.64 mV at the ends of the trim's reach.
 
 Everything that is not met or not built is listed in `signoff/pending` with its reason. Each
 crossed-corner figure is in `doc/crossed_corners.md`.
@@ -163,28 +168,28 @@ cores; ngspice's own CPU report is silent in these runs (see `doc/simulation_not
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
-| interp (7.8 us, reduced) | 3 | 1355 | 3961 |
-| cal (1.7 us, reduced; 3 corners and 20 seeds) | 23 | 173 | 3666 |
-| adc_dc (1.6 us, whole ADC) | 3 | 638 | 1852 |
-| adc_sine (4.1 us, whole ADC) | 1 | 1638 | 1638 |
-| cal_steps (4.35 us, reduced) | 3 | 534 | 1476 |
-| comp_fine_float | 3 | 411 | 838 |
-| comp | 3 | 197 | 470 |
-| planted fault ra_trim_polarity (cal) | 3 | 143 | 420 |
-| ra | 6 | 75 | 416 |
-| bootstrap | 6 | 66 | 368 |
-| fine_array (fine_array configuration, extracted) | 3 | 65 | 183 |
-| cdac_coarse | 3 | 50 | 139 |
-| comp_fine_offset | 20 | 10 | 134 |
-| comp_fine_memory | 3 | 44 | 124 |
+| cal (1.7 us, reduced; 3 corners and 20 seeds) | 23 | 336 | 6848 |
+| interp (7.8 us, reduced) | 3 | 2004 | 5802 |
+| adc_sine (4.1 us, whole ADC) | 1 | 2393 | 2393 |
+| adc_dc (1.6 us, whole ADC) | 3 | 815 | 2385 |
+| cal_steps (4.35 us, reduced) | 3 | 773 | 2286 |
+| planted fault ra_trim_polarity (cal) | 3 | 276 | 825 |
+| comp_fine_float | 3 | 246 | 693 |
+| bootstrap | 6 | 105 | 599 |
+| ra | 6 | 112 | 579 |
+| comp | 3 | 151 | 317 |
+| fine_array (fine_array configuration, extracted) | 3 | 83 | 245 |
+| cdac_coarse | 3 | 71 | 194 |
+| comp_fine_memory | 3 | 52 | 153 |
+| comp_fine_offset | 20 | 8 | 133 |
 
-The 83 runs add up to 15685 s, about 4.4 hours, against the 4 hours aimed at, and the whole
-`.ci/run` took 39.2 minutes against 30. The longest run, adc_sine, takes 27 minutes. The bit
-clock is now an event clock at the controller and the integration trapezoidal, which cut about
-40% of the timepoints with identical adc_dc codes; the run before took 19852 s and 54.8
-minutes. Signoff starts the benches in the order of the rows they carry, so interp starts only
-after the 23 cal runs, and the planted fault runs after every bench. `.ci/run` prints these
-figures for every run.
+The 83 runs add up to 23452 s, about 6.5 hours, against the 4 hours aimed at, and the whole
+`.ci/run` took 59.4 minutes against 30. The longest run, adc_sine, takes 40 minutes. The 0.1 ns
+step cap that keeps the runs from stopping costs about a third; the comparator benches end
+their trials early and cost a third to a half less than before. The run before, with a 1 ns
+ceiling and KLU, took 15685 s and 39.2 minutes but stopped now and then. Signoff starts the
+benches in the order of the rows they carry, so interp starts only after the 23 cal runs, and
+the planted fault runs after every bench. `.ci/run` prints these figures for every run.
 
 ## Layout of the project
 
