@@ -30,7 +30,7 @@ make test
 The first line builds the controller for ngspice and converts a 32-point -1 dBFS sine at the
 typical corner with every analog block on transistors. It prints the calibration time, the
 SNDR and the analog power, and leaves the 32 codes in
-`build/signoff/adc.sim.adc_sine/spec/adc_sine/tt/codes.txt`. It takes about 25 minutes of one
+`build/signoff/adc.sim.adc_sine/spec/adc_sine/tt/codes.txt`. It takes about 40 minutes of one
 core. The second line runs the self-checking RTL tests (Icarus) and the tests of the
 measurement scripts, and ends with `N passed, N failed` lines.
 
