@@ -64,15 +64,16 @@ These are the simulator traps met while building the benches, and how each bench
   (its input lies 0.008 LSB above the ideal 383/384 transition).
 
   What the stops share is the step. Each run had stepped 0.1 to 0.2 ns into the fine
-  comparator's regeneration, whose time constant is tens of picoseconds and whose few
-  femtofarads the truncation-error control hardly sees, and from there no smaller step
-  converged. The transient benches that contain the controller (cal, cal_steps, adc_dc,
+  comparator's regeneration, whose time constant is tens of picoseconds, and from there no
+  smaller step converged. We take it that the truncation-error control hardly sees the latch's
+  few femtofarads; that is not checked inside ngspice. The transient benches that contain the controller (cal, cal_steps, adc_dc,
   adc_sine, interp) therefore cap the step at 0.1 ns (`.tran 1n T 0 0.1n`). With the cap, on
   the trapezoidal rule with vntol and itl4 as above, every deck that had stopped ran through:
   cal samples 1 and 5 at ss_cold, the 0.35 mV run at ff_hot, and the CI run's interp deck at
   ss_cold (scratch runs of 2026-12-21), and the adc_dc codes on the redrawn array were
-  identical at tt and ss_cold to those of the Gear CI run. The cap costs about a third more CPU time on interp
-  (205 s against 155 s for its first 0.95 us, on a loaded machine). KLU, which refactors with
+  identical at tt and ss_cold to those of the Gear CI run. The CI run of 54df907 had no stopped
+  run. The cap costs about a third more CPU time on interp (205 s against 155 s for its first
+  0.95 us, on a loaded machine). KLU, which refactors with
   the pivots of an earlier factorization, is no longer used either; on Sparse the cal run at
   tt took 159 s against 150 s on KLU. The runs above are scratch runs of 2026-12-21 on the
   extracted array.
