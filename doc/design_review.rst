@@ -101,11 +101,10 @@ the schematic, unless it says otherwise.
        gives 0.016 mV after calibration at the three corners and at most 0.578 mV over the
        20 seeds, now that its bisection decides with the calibration's timing (DR15): met.
        ``make added-offsets`` runs cal with 0.05, 0.35, 0.65 and 0.95 mV and +-12 mV added
-       at the RA input at ss_cold and ff_hot (doc/added_offsets.md, extracted array): the
-       residual after calibration is 0.016 to 0.422 mV across the step and 0.141 to 0.641 mV
-       at +-12 mV, where the trim runs 10 to 11 codes from mid-code. The 0.641 mV at +12 mV
-       and ff_hot is somewhat more than half a step; the row's 1.5 mV holds. One run
-       (0.35 mV at ff_hot) stopped with "timestep too small" and gave no figure.
+       at the RA input at ss_cold and ff_hot (doc/added_offsets.md, extracted array, run of
+       2026-12-21 with the 0.1 ns step cap): the residual after calibration is 0.016 to
+       0.516 mV across the step and 0.109 to 0.547 mV at +-12 mV, where the trim runs 10 to
+       11 codes from mid-code; all twelve runs ran through.
    * - DR9
      - medium
      - At ff_hot with the input at 1.0 V the boosted gate reached 2.2 V, and at turn-off the

@@ -112,8 +112,9 @@ The runs that stopped now and then with "timestep too small" at fine-comparator 
 stepped 0.1 to 0.2 ns into the latch's regeneration. The benches with the controller cap the
 step at 0.1 ns, and the whole-ADC configuration sets vntol 1e-5 and itl4 200; the CI run above
 had no stopped run (doc/simulation_notes.md). `make added-offsets` records calibration with
-offsets added at the RA input (doc/added_offsets.md): the residual is at most 0.42 mV across
-one trim step and 0.64 mV at the ends of the trim's reach.
+offsets added at the RA input (doc/added_offsets.md, schematic blocks with the extracted
+array, run of 2026-12-21 on this configuration): the residual is at most 0.52 mV across one
+trim step and 0.55 mV at the ends of the trim's reach.
 
 Everything that is not met or not built is listed in `signoff/pending` with its reason. Each
 crossed-corner figure is in `doc/crossed_corners.md`.

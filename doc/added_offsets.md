@@ -14,34 +14,34 @@ Benches in this table: cal.
 
 | Bench | Corner | ra_trim_code | cmp_trim_code | Row | Figure | Status |
 |---|---|---|---|---|---|---|
-| cal | ff_hot_add050u | 16 | 256 | offset_after_cal | 0.203 mV (at most 1.5) | met |
+| cal | ff_hot_add050u | 16 | 256 | offset_after_cal | 0.234 mV (at most 1.5) | met |
 | cal | ff_hot_add050u | 16 | 256 | offset_before_cal | 0.125 mV (at most 12) | met |
 | cal | ff_hot_add050u | 16 | 256 | cal_time | 7.27838 periods (at most 8) | met |
-| cal | ff_hot_add12m | 6 | 256 | offset_after_cal | 0.641 mV (at most 1.5) | met |
-| cal | ff_hot_add12m | 6 | 256 | offset_before_cal | 12.125 mV (at most 12) | missed |
-| cal | ff_hot_add12m | 6 | 256 | cal_time | 7.27838 periods (at most 8) | met |
-| cal | ff_hot_add350u |  |  | offset_after_cal | 1 of 1 runs gave no value: at ff_hot_add350u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.53092e-06, timestep = 1.25e-21: cause unrecorded., run simulation(s) aborted and 1 more; see build/added/cal.ff_hot_add350u/spec/cal/ff_hot_add350u/run.log | not measured |
-| cal | ff_hot_add350u |  |  | offset_before_cal | 1 of 1 runs gave no value: at ff_hot_add350u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.53092e-06, timestep = 1.25e-21: cause unrecorded., run simulation(s) aborted and 1 more; see build/added/cal.ff_hot_add350u/spec/cal/ff_hot_add350u/run.log | not measured |
-| cal | ff_hot_add350u |  |  | cal_time | 1 of 1 runs gave no value: at ff_hot_add350u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.53092e-06, timestep = 1.25e-21: cause unrecorded., run simulation(s) aborted and 1 more; see build/added/cal.ff_hot_add350u/spec/cal/ff_hot_add350u/run.log | not measured |
+| cal | ff_hot_add12m | 5 | 256 | offset_after_cal | 0.547 mV (at most 1.5) | met |
+| cal | ff_hot_add12m | 5 | 256 | offset_before_cal | 12.125 mV (at most 12) | missed |
+| cal | ff_hot_add12m | 5 | 256 | cal_time | 7.27838 periods (at most 8) | met |
+| cal | ff_hot_add350u | 16 | 256 | offset_after_cal | 0.516 mV (at most 1.5) | met |
+| cal | ff_hot_add350u | 16 | 256 | offset_before_cal | 0.625 mV (at most 12) | met |
+| cal | ff_hot_add350u | 16 | 256 | cal_time | 7.27838 periods (at most 8) | met |
 | cal | ff_hot_add650u | 15 | 256 | offset_after_cal | 0.328 mV (at most 1.5) | met |
 | cal | ff_hot_add650u | 15 | 256 | offset_before_cal | 0.875 mV (at most 12) | met |
 | cal | ff_hot_add650u | 15 | 256 | cal_time | 7.27838 periods (at most 8) | met |
 | cal | ff_hot_add950u | 15 | 256 | offset_after_cal | 0.016 mV (at most 1.5) | met |
 | cal | ff_hot_add950u | 15 | 256 | offset_before_cal | 1.125 mV (at most 12) | met |
 | cal | ff_hot_add950u | 15 | 256 | cal_time | 7.27838 periods (at most 8) | met |
-| cal | ff_hot_sub12m | 26 | 256 | offset_after_cal | 0.266 mV (at most 1.5) | met |
+| cal | ff_hot_sub12m | 26 | 256 | offset_after_cal | 0.234 mV (at most 1.5) | met |
 | cal | ff_hot_sub12m | 26 | 256 | offset_before_cal | 11.875 mV (at most 12) | met |
 | cal | ff_hot_sub12m | 26 | 256 | cal_time | 7.27838 periods (at most 8) | met |
 | cal | ss_cold_add050u | 16 | 257 | offset_after_cal | 0.047 mV (at most 1.5) | met |
 | cal | ss_cold_add050u | 16 | 257 | offset_before_cal | 0.125 mV (at most 12) | met |
 | cal | ss_cold_add050u | 16 | 257 | cal_time | 7.27846 periods (at most 8) | met |
-| cal | ss_cold_add12m | 5 | 257 | offset_after_cal | 0.141 mV (at most 1.5) | met |
+| cal | ss_cold_add12m | 5 | 257 | offset_after_cal | 0.109 mV (at most 1.5) | met |
 | cal | ss_cold_add12m | 5 | 257 | offset_before_cal | 12.125 mV (at most 12) | missed |
 | cal | ss_cold_add12m | 5 | 257 | cal_time | 7.27846 periods (at most 8) | met |
 | cal | ss_cold_add350u | 16 | 257 | offset_after_cal | 0.359 mV (at most 1.5) | met |
 | cal | ss_cold_add350u | 16 | 257 | offset_before_cal | 0.375 mV (at most 12) | met |
 | cal | ss_cold_add350u | 16 | 257 | cal_time | 7.27846 periods (at most 8) | met |
-| cal | ss_cold_add650u | 15 | 257 | offset_after_cal | 0.422 mV (at most 1.5) | met |
+| cal | ss_cold_add650u | 15 | 257 | offset_after_cal | 0.391 mV (at most 1.5) | met |
 | cal | ss_cold_add650u | 15 | 257 | offset_before_cal | 0.625 mV (at most 12) | met |
 | cal | ss_cold_add650u | 15 | 257 | cal_time | 7.27846 periods (at most 8) | met |
 | cal | ss_cold_add950u | 15 | 257 | offset_after_cal | 0.109 mV (at most 1.5) | met |
