@@ -12,8 +12,8 @@ foreach record [measure::read_records $path 2] {
     lappend over_range $record
   }
 }
-if {[llength $levels] != 6 || [llength $over_range] != 1} {
-  puts stderr "expected six levels and one over-range sample in $path"
+if {[llength $levels] != 10 || [llength $over_range] != 1} {
+  puts stderr "expected ten levels and one over-range sample in $path"
   exit 1
 }
 lassign [measure::level_error $levels [expr {1.6 / 1024.0}] 1.6] worst signed
