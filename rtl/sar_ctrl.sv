@@ -388,7 +388,11 @@ module sar_ctrl (
   // The bootstraps track only once calibration has ended: until then their boost capacitors
   // charge, and a bootstrap held in tracking from power-up never boosts its gate.
   assign trk = running && !hold_p;
-  assign tsw = !hold_p;
+
+  // The coarse top plates go back to vcm at 18.5, as the references are released, not at 19.
+  // The released bottoms take up the reference switches' charge, which depends on the code,
+  // and on floating top plates it would reach the RA and step its output as the equaliser opens.
+  assign tsw = !hold_p || rsw_off_n;
   assign rsw = hold_p && !rsw_off_n;
 
   always_comb begin

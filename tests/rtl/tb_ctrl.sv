@@ -97,6 +97,10 @@ module tb_ctrl;
   always @(negedge sl) t_sl_fall = $realtime;
   always @(negedge vsw) t_vsw_fall = $realtime;
   always @(negedge eq) t_eq_fall = $realtime;
+  realtime t_tsw_rise, t_rsw_fall, t_trk_rise;
+  always @(posedge tsw) if (cal_valid) t_tsw_rise = $realtime;
+  always @(negedge rsw) if (cal_valid) t_rsw_fall = $realtime;
+  always @(posedge trk) t_trk_rise = $realtime;
   always @(posedge conn_u[0]) t_conn = $realtime;
   always @(posedge clk_cmp_coarse) if (up[1] || dn[1]) coarse_clocks_in_residue++;
 
@@ -151,6 +155,8 @@ module tb_ctrl;
     check(t_vsw_fall - t_sl_fall >= 2.5 - 0.01, "vcm switches open half a cycle after CDAC_L");
     check(t_eq_fall - t_vsw_fall >= 2.5 - 0.01, "equaliser opens half a cycle after the vcm switches");
     check(t_conn - t_eq_fall >= 2.5 - 0.01, "step 1 connects half a cycle after the equaliser");
+    check(t_tsw_rise == t_rsw_fall && t_tsw_rise > t_sl_fall && t_trk_rise - t_tsw_rise > 2.49 && t_eq_fall - t_tsw_rise > 2.49,
+          "coarse top plates back at vcm with the reference release, after CDAC_L opens, half a cycle before tracking and the equaliser");
     check(coarse_clocks_in_residue == 0, "coarse comparator clock held off in the residue phases");
     check(t_short_rise > t_sl_fall && t_short_rise < t_eq_fall, "RA outputs shorted after CDAC_L opens, before the equaliser opens");
     check(t_short_fall >= t_done_rise, "RA outputs held shorted until step 6 is decided");

@@ -37,7 +37,7 @@ code (0 to 63), so an input beyond full scale reads 0 or 1023.
 | 3 to 7 | sampled at 3, five decisions | steps 4 to 6, code at 6, top plates reset |
 | 8 to 12 | AUX and TEM give the upper residue | CDAC_U follows the RA |
 | 13 to 17 | TEM moves 2L at 13.5 | CDAC_U opens at 13, CDAC_L follows from 13.5 |
-| 18, 19 | references released at 18.5, tracking from 19 | CDAC_L opens at 18, vcm switches at 18.5, equaliser at 19 |
+| 18, 19 | references released and top plates back at vcm at 18.5, tracking from 19 | CDAC_L opens at 18, vcm switches at 18.5, equaliser at 19 |
 | 20 to 25 | next conversion | steps 1 to 6 |
 | 26 | | code registered, done rises |
 
@@ -46,14 +46,19 @@ controller waits 20 cycles for the bias, trims the fine comparator on floating t
 with the spacing of fine step 1 (9 trials of three votes: the vcm switches open, the equaliser
 half a cycle later, the votes from 1.5 cycles after it), then trims the RA with its inputs at
 vcm (5 trials and one rounding decision at half a step). cal_valid rises 144 cycles after the
-synchronised enable,
-and conversions start at the next clk_s edge. The bootstraps hold (their capacitors charge)
-in reset and during calibration, and track the input from the end of calibration on, so the
-first clk_s edge should come at least 15 ns after cal_valid rises.
+synchronised enable, and conversions start at the next clk_s edge. The bootstraps hold (their
+capacitors charge) in reset and during calibration, and track the input from the end of
+calibration on, so the first clk_s edge should come at least 15 ns after cal_valid rises.
 
 From cycle 18.5 until the code is registered the RA outputs are shorted, so that the next
 sample's coarse decisions, which overlap the fine steps, do not reach the floating fine
-array through its open sampling switches.
+array through its open sampling switches. The coarse top plates go back to vcm at 18.5, as the
+references are released. The released bottoms take up the reference switches' charge, which
+depends on the code, and the top switches keep it from the RA, whose output has settled again
+by the time the equaliser opens at 19. About 2.3% of any later change of the RA output
+difference still reaches the floating fine top plates. The next sample's tracking step is such
+a change: at ss_cold, with each input driven from 50 ohm, a +0.75 V sample after one near
+negative full scale moves that conversion's step-1 decision by about 0.2 LSB.
 
 ## Blocks
 
