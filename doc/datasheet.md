@@ -8,13 +8,13 @@ and fine comparator at every enable, and never calibrates interstage gain.
 
 | Port | Dir | Level | Use |
 |---|---|---|---|
-| vinp, vinn | in | 0.2 to 1.0 V each, 0.6 V common mode; 0 to 1.1 V absolute | input, 1.6 Vpp differential full scale |
-| vrefp, vrefn | in | 1.0 V, 0.2 V | reference, 0.8 V span |
-| vcm | in | 0.9 V | top-plate common mode of both arrays |
+| vinp, vinn | in | 0.2 to 1.0 V each, 0.6 V common mode; 0 to 1.1 V absolute | input, 1.6 Vpp differential full scale, driven from at most 50 ohm each, as in the testbenches |
+| vrefp, vrefn | in | 1.0 V, 0.2 V | reference, 0.8 V span, from at most 10 ohm with 200 pF to vss, as in the testbenches |
+| vcm | in | 0.9 V | top-plate common mode of both arrays, from at most 10 ohm with 200 pF to vss, as in the testbenches |
 | ibias | in | 10 uA into the pin | bias of the RA and its trim |
 | clk_s | in | 10 MHz, in step with clk_bit | a rising edge starts a conversion |
 | clk_bit | in | 200 MHz | every step of the sequence |
-| en | in | logic | low: reset and powered down; rising: calibrate, then convert |
+| en | in | logic | low: reset and powered down; rising: calibrate, then convert. Hold en low until vdda and vddd are up, because the controller has no power-on reset. |
 | vdda, vddd, vss | supply | 1.08 to 1.32 V | analog, controller, ground |
 | code[9:0] | out | logic | offset binary, 512 at zero input |
 | done | out | logic | high for 10 bit cycles while a new code is held |
