@@ -5,7 +5,7 @@ RTL      := rtl/fine_sar_rule.sv rtl/sar_ctrl.sv
 COSIM    := $(BUILD)/cosim/adc_cosim.so $(BUILD)/cosim/cal_cosim.so $(BUILD)/cosim/interp_cosim.so
 IVERILOG := iverilog -g2012 -Wno-sensitivity-entire-vector
 
-.PHONY: all cosim layout test test-rtl test-measure sine signoff crossed added-offsets clean
+.PHONY: all cosim layout test test-rtl test-measure test-logic sine signoff crossed added-offsets clean
 
 all: cosim layout
 
@@ -25,7 +25,7 @@ $(BUILD)/cosim/adc_cosim.so: $(RTL) rtl/adc_cosim.v
 $(BUILD)/cosim/cal_cosim.so: $(RTL) benches/logic/trip_search.sv benches/logic/cal_cosim.v
 	$(call vlnggen,cal_cosim,$(RTL) benches/logic/trip_search.sv benches/logic/cal_cosim.v)
 
-test: test-rtl test-measure
+test: test-rtl test-measure test-logic
 	tclsh tests/reduce/run.tcl
 
 # the drawn fine array: Magic writes build/layout/fine_array.gds and its cells
@@ -48,7 +48,7 @@ $(BUILD)/extracted/fine_array_magic.spice: $(BUILD)/layout/fine_array.gds layout
 $(BUILD)/extracted/fine_array_sim.spice: $(BUILD)/extracted/fine_array_magic.spice scripts/reduce_netlist.tcl circuits/fine_array.sp
 	tclsh scripts/reduce_netlist.tcl $< $@ -ports circuits/fine_array.sp -mos pre_layout=0
 
-RTL_TESTS := fine_rule ctrl trip_search interp_search
+RTL_TESTS := fine_rule ctrl reset trip_search interp_search
 
 $(BUILD)/cosim/interp_cosim.so: $(RTL) benches/logic/coarse_force.sv benches/logic/interp_search.sv benches/logic/interp_cosim.v
 	$(call vlnggen,interp_cosim,$(RTL) benches/logic/coarse_force.sv benches/logic/interp_search.sv benches/logic/interp_cosim.v)
@@ -65,6 +65,10 @@ $(BUILD)/tests/ctrl.vvp: $(RTL) tests/rtl/ideal_frontend.sv tests/rtl/tb_ctrl.sv
 	mkdir -p $(BUILD)/tests
 	$(IVERILOG) -o $@ $^
 
+$(BUILD)/tests/reset.vvp: $(RTL) tests/rtl/ideal_frontend.sv tests/rtl/tb_reset.sv
+	mkdir -p $(BUILD)/tests
+	$(IVERILOG) -o $@ $^
+
 $(BUILD)/tests/trip_search.vvp: rtl/fine_sar_rule.sv benches/logic/trip_search.sv tests/rtl/tb_trip_search.sv
 	mkdir -p $(BUILD)/tests
 	$(IVERILOG) -o $@ $^
@@ -75,6 +79,9 @@ $(BUILD)/tests/interp_search.vvp: benches/logic/interp_search.sv tests/rtl/tb_in
 
 test-measure:
 	tclsh tests/measure/run.tcl
+
+test-logic:
+	tclsh tests/logic/run.tcl
 
 # the main job: the whole ADC on transistors converting a sine record at the typical corner
 SINE_RUN := $(BUILD)/signoff/adc.sim.adc_sine/spec/adc_sine/tt
@@ -87,9 +94,14 @@ sine: cosim layout
 signoff: cosim
 	signoff run signoff/adc.toml
 
+# the controller through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl
+
 # each block's shortest bench at the crossed corners, outside CI; a failed run stays in the table
 CROSSED_CORNERS := ss_cold_high ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low ss_cold_bcs ff_hot_wcs
-CROSSED_BENCHES := ra bootstrap cdac_coarse comp
+CROSSED_BENCHES := ra bootstrap cdac_coarse comp comp_fine_float comp_fine_memory fine_array
 CROSSED_LOGS    := $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),$(BUILD)/crossed/$(b).$(c).log))
 
 crossed: $(CROSSED_LOGS)
