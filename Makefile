@@ -126,3 +126,34 @@ $(BUILD)/added/%.log: cosim layout
 
 clean:
 	rm -rf $(BUILD)
+
+# the real-number model: the controller RTL around adc_analog, built by Verilator with a C++ bench
+MODEL_SRC := $(RTL) model/adc_analog.sv model/adc_model_top.sv model/adc_model_main.cpp
+MODEL_BIN := $(BUILD)/model/adc_model
+
+.PHONY: model-bin
+model-bin: $(MODEL_BIN)
+
+$(MODEL_BIN): $(MODEL_SRC)
+	rm -rf $(BUILD)/model/obj && mkdir -p $(BUILD)/model
+	verilator --cc --exe --build -O3 -CFLAGS -O3 --x-assign fast --x-initial fast -j 2 -Wno-fatal -Wno-lint -Wno-style -Wno-TIMESCALEMOD \
+	  --top-module adc_model_top -Mdir $(BUILD)/model/obj $(abspath $(MODEL_SRC)) > $(BUILD)/model/verilator.log 2>&1 \
+	  || (tail -20 $(BUILD)/model/verilator.log; exit 1)
+	cp $(BUILD)/model/obj/Vadc_model_top $@
+
+all: model-bin
+
+# the model's tests: its measurements, then the model with ideal and moved parameters
+.PHONY: test-model model
+test: test-model
+
+test-model: $(MODEL_BIN)
+	tclsh tests/model/measure.tcl
+	tclsh tests/model/model.tcl
+
+# the model bench at the typical corner: block runs, a sine and 20 ramp seeds
+MODEL_RUN := $(BUILD)/signoff/adc.sim.model/spec/model/tt
+
+model: $(MODEL_BIN) layout
+	signoff sim signoff/adc.toml model --corner tt --samples 0
+	@grep -E '^(sndr_db|sfdr_db|dnl_max_lsb|inl_max_lsb|missing_codes) =' $(MODEL_RUN)/command.log

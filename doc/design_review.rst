@@ -323,3 +323,9 @@ Two more cases came out of the runs on the drawn array and the new interp measur
        and the step-2 weights (doc/failures/interp_step2_thresholds.md, attempt 3).
      - Own row ``comp_memory``, at most 0.05 mV: 0.000, 0.114 and 0.003 mV (tt, ss_cold,
        ff_hot), missed at ss_cold (pending, doc/failures/comp_memory.md). ``interp`` (pending).
+   * - DR24
+     - high
+     - Inputs just below the step-1 threshold in coarse bins 1 and 3 read 3 LSB high at ss_cold.
+     - Coarse top switches close at the 18.5 reference release.
+     - adc_dc levels -0.728906 and -0.628906 V, every corner: met
+       (doc/failures/step1_reference_release.md).

@@ -19,3 +19,6 @@ if {[llength $levels] != 10 || [llength $over_range] != 1} {
 lassign [measure::level_error $levels [expr {1.6 / 1024.0}] 1.6] worst signed
 puts "level_error_max_lsb = [format %.3f $worst]"
 puts "over_range_code = [lindex $over_range 0 1]"
+
+# the model on the same levels, from block runs made in this run
+exec tclsh [file join [file dirname [info script]] .. model agreement.tcl] >@ stdout 2>@ stderr
