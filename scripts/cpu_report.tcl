@@ -1,6 +1,8 @@
 # Seconds of every bench run under a signoff output folder. ngspice's own CPU report is used
-# where the log has it; otherwise the run's wall time, from its deck being written to its log
-# being closed, stands in (each run is one thread, so the two agree while cores are free).
+# where the log has it; otherwise the run's wall time, from its deck or command line being
+# written to its log being closed, stands in (each run is one thread, so the two agree while
+# cores are free; the flow runs on two). A planted fault's own log is left out, because the
+# runs under it are listed.
 set root [lindex $argv 0]
 if {![file isdirectory $root]} {
   puts stderr "no signoff output under $root"
@@ -12,7 +14,7 @@ proc walk {folder} {
   foreach path [glob -nocomplain -directory $folder *] {
     if {[file isdirectory $path]} {
       lappend found {*}[walk $path]
-    } elseif {[file tail $path] eq "run.log"} {
+    } elseif {[file tail $path] in {run.log command.log}} {
       lappend found $path
     }
   }
@@ -26,10 +28,13 @@ foreach log [lsort [walk $root]] {
   set handle [open $log]
   set text [read $handle]
   close $handle
-  if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+  set start [expr {[file tail $log] eq "run.log" ? "run.sp" : "command.log.cmd"}]
+  if {[file exists [file join $folder patch.log]]} {
+    continue
+  } elseif {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
     set kind cpu
-  } elseif {[file exists [file join $folder run.sp]]} {
-    set seconds [expr {[file mtime $log] - [file mtime [file join $folder run.sp]]}]
+  } elseif {[file exists [file join $folder $start]]} {
+    set seconds [expr {[file mtime $log] - [file mtime [file join $folder $start]]}]
     set kind wall
   } else {
     puts [format "%10s       %s" "unknown" $folder]

@@ -20,7 +20,8 @@ The technique is the one of "A Single-Amplifier Dual-Residue Pipelined-SAR ADC"
 ## Running it
 
 The project needs the `signoff` command installed on the machine, besides ngspice, Icarus
-Verilog, Verilator, Magic, Tcl and the IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine:
+Verilog, Verilator, Magic, Tcl, the IHP SG13G2 kit under `$PDK_ROOT` and OpenROAD-flow-scripts
+under `$FLOW_HOME`. On a fresh machine:
 
 ```
 make sine
@@ -31,8 +32,13 @@ The first line builds the controller for ngspice and converts a 32-point -1 dBFS
 typical corner with every analog block on transistors. It prints the calibration time, the
 SNDR and the analog power, and leaves the 32 codes in
 `build/signoff/adc.sim.adc_sine/spec/adc_sine/tt/codes.txt`. It takes about 40 minutes of one
-core. The second line runs the self-checking RTL tests (Icarus) and the tests of the
-measurement scripts, and ends with `N passed, N failed` lines.
+core. The second line runs the self-checking RTL tests (Icarus), the tests of the
+measurement scripts and of the model, and ends with `N passed, N failed` lines.
+
+`make model` runs the real-number model at the typical corner, with its block runs, a
+4096-point sine and the ramp histograms of 20 seeds, and prints its SNDR, SFDR, DNL and INL in
+about 3.5 minutes of one core. `make flow` takes the controller through the stock OpenROAD flow
+and prints its slack and routing violations in about 8 minutes on two cores.
 
 `signoff run signoff/adc.toml` runs every bench at every corner and holds each figure to the
 specification, and `signoff run signoff/fine_array.toml` checks the drawn fine array (DRC,
@@ -42,35 +48,62 @@ with its reason. `.ci/run` does all of this on a clean clone.
 
 `make crossed` runs each block's shortest bench once at the crossings of process, supply and
 temperature that the locked corners leave out, and with the passives crossed against the
-transistors, and writes `doc/crossed_corners.md` (ra, bootstrap, cdac_coarse and comp so far).
+transistors, and writes `doc/crossed_corners.md` (ra, bootstrap, cdac_coarse, comp,
+comp_fine_float, comp_fine_memory and the fine array).
 `make added-offsets` runs the cal bench at ss_cold and ff_hot with offsets added at the RA input
 across one trim step and at both ends of the trim's reach, and writes `doc/added_offsets.md`.
 Neither is part of CI.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 54df907 on 2026-12-21
+Every figure below comes from one `.ci/run` on a clean clone of commit 3f0b3c8 on 2026-12-21
 (the CI run: `signoff run signoff/adc.toml` and `signoff run signoff/fine_array.toml`). Every
 block is simulated from its schematic except the fine array, which every bench that contains it
 simulates from its extracted layout (Magic, capacitance only, reduced by
-`scripts/reduce_netlist.tcl`). Mismatch rows use signoff's 20 fixed seeds at tt. No figure comes
-from the model, which is not built yet.
+`scripts/reduce_netlist.tcl`). Mismatch rows use signoff's 20 fixed seeds at tt. The model's
+figures come from the real-number model, with its parameters from block runs made in the same
+bench run at the corner (the same schematic blocks and extracted array).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine) | at least 56 dB | 56.08 dB | | | met |
-| analog_power (adc_sine) | at most 0.6 mW | 0.396 mW | | | met |
-| dc_levels: six levels, largest error (adc_dc) | at most 2 LSB | 0.490 | 0.759 | 0.723 | met |
-| interp: largest threshold error, common offset removed (interp) | at most 0.4 LSB | 0.400 (threshold 32) | 0.832 (threshold 32) | 0.375 (threshold 56) | missed at ss_cold |
-| offset_before_cal (cal) | at most 12 mV | 0.125 mV | 0.125 mV | 0.375 mV | met |
+| main_tt: SNDR of 32 samples at -1 dBFS, 15/32 fs (adc_sine, transistors) | at least 56 dB | 59.39 dB | | | met |
+| analog_power (adc_sine, transistors) | at most 0.6 mW | 0.397 mW | | | met |
+| dc_levels: ten levels, largest error (adc_dc, transistors) | at most 2 LSB | 0.659 | 0.627 | 0.697 | met |
+| model_agreement: model against transistor codes on the adc_dc levels, rms | at most 0.5 LSB | 0.316 | 0.316 | 0.316 | met |
+| sndr: 4096 points at -1 dBFS near 4.9 MHz (model) | at least 56 dB | 59.00 dB | 59.59 dB | 57.97 dB | met |
+| sndr_stretch (model) | at least 59 dB | 59.00 dB | 59.59 dB | 57.97 dB | stretch, missed at ff_hot |
+| sfdr_stretch (model) | at least 72 dB | 78.78 dB | 78.62 dB | 77.25 dB | stretch, met |
+| dnl: worst of 20 seeds, ramp histogram (model) | at most 0.7 LSB | 1.508 | 1.670 | 2.239 | missed |
+| missing_codes: worst of 20 seeds (model) | 0 | 0 | 0 | 0 | met |
+| interp: largest threshold error, common offset removed (interp, transistors) | at most 0.4 LSB | 0.423 (threshold 48) | 0.384 (threshold 16) | 0.306 (threshold 32) | missed at tt |
+| offset_before_cal (cal) | at most 12 mV | 0.125 mV | 0.125 mV | 0.125 mV | met |
 | offset_before_cal, worst of 20 seeds (cal) | at most 12 mV | 9.625 mV | | | met |
 | offset_after_cal (cal) | at most 1.5 mV | 0.078 mV | 0.016 mV | 0.172 mV | met |
 | offset_after_cal, worst of 20 seeds (cal) | at most 1.5 mV | 0.547 mV | | | met |
 | cal_time (cal) | at most 8 periods | 7.28 | 7.28 | 7.28 | met |
 | ra_gain_50mv (ra) | at least 0.8 | 0.971 | 0.965 | 0.972 | met |
 | ra_gain_75mv (ra) | at least 0.6 | 0.920 | 0.904 | 0.921 | met |
-| sndr, dnl, missing_codes, model_agreement | | | | | model not built |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | | | | not built |
+| logic_bench: failed checks (logic, Icarus) | 0 | 0 | | | met |
+| logic_reset: outputs ever unknown (logic, Icarus) | 0 | 0 | | | met |
+| flow_setup: worst setup slack, slow and fast Liberty, 5% derate (flow) | at least 0 ns | -1.737 ns | | | missed |
+| flow_hold: worst hold slack (flow) | at least 0 ns | 0.071 ns | | | met |
+| flow_route: detailed-routing violations (flow) | 0 | 0 | | | met |
+
+INL, which has no limit, is 1.604, 1.758 and 2.201 LSB (model). The model takes a step-1
+attenuation of 0.0446, 0.0475 and 0.0415 from the extracted array, and its comparator noise is
+an estimate from .noise (0.130, 0.099 and 0.161 mV rms for the fine comparator at tt, ss_cold
+and ff_hot). Its worst DNL lies at code 32c + 15, the step-1 threshold, in a few of the 20
+seeds. With every noise source off it is about 0.22 LSB, so it comes from the fine comparator
+trim frozen under noise: the three votes of a trim trial share one top-plate reset, and the
+step-1 attenuation turns that residual into 1 to 2 LSB. The fine stage has no redundant
+decision yet. The planted bootstrap without boost takes the model's SNDR to 25.8 dB at tt.
+
+The routed controller has 1156 cells and 17253 um2 of cell area on a 200.9 um square die. Its
+setup misses at the flow's slow corner (1.08 V, 125 C) because each comparator decision reaches
+the registers with about 0.16 ns of its half cycle left, and the fine SAR rule behind cmp_fine
+needs 1.85 ns (doc/failures/controller_comparator_setup.md). The same run gives a
+clock-to-output of up to 2.51 ns at the slow corner, where the transistor benches give their
+bridges 0.3 ns.
 
 The trip points of the cal bench are bisected to 31.25 uV after calibration and to 0.25 mV
 with the trims at mid-code. The residue after calibration at the corners is now set by the
@@ -101,12 +134,20 @@ The project's own rows:
 | step1_centre: step-1 difference with residues of -200 and +200 mV, RA short closed (fine_array, extracted array) | within 0.03 mV | 0.026 | 0.025 | 0.019 | met, held open until the comparator is drawn |
 | u_hold_droop: CDAC_U's droop over its longer hold (fine_array, extracted array) | at most 0.05 LSB | 0.0006 | 0.0007 | 0.012 | met, held open until the comparator is drawn |
 
-interp at tt reads exactly its limit, 0.400 LSB, and misses at ss_cold by 0.43 LSB at
-threshold 32, the step-1 threshold. Step 1 decides on two units, and the drawn array's step-1
-attenuation of 0.044 to 0.049 turns every fixed error on the top plates, the comparator trim's
-half step among them, into about 1 LSB for each 0.3 mV (cal_step_shift shows the same at the
-trip points). The RA settles too slowly into the drawn array at ss_cold as well. Both come from
-the units' own bottom-plate load and are out of reach in this floorplan (doc/failures/).
+The coarse top plates now go back to vcm at 18.5, with the reference release. Before, the
+released bottoms' charge reached the RA through the floating top plates and stepped its output
+just as the fine equaliser opened, so inputs just below the step-1 threshold in coarse bins 1
+and 3 read fine code 32, 3 LSB high at ss_cold (doc/failures/step1_reference_release.md).
+adc_dc now holds those two levels twice each, and all four read their ideal codes at every
+corner. The same repair took main_tt from 56.08 to 59.39 dB and interp at ss_cold from 0.832
+to 0.384 LSB. interp now misses at tt at threshold 48, where the RA's compression bends the
+interpolation most (its gain ratio at 75 mV is 0.920 there).
+
+Step 1 decides on two units, and the drawn array's step-1 attenuation of 0.044 to 0.049 turns
+every fixed error on the top plates, the comparator trim's half step among them, into about
+1 LSB for each 0.3 mV (cal_step_shift shows it at the trip points). The RA settles too slowly
+into the drawn array at ss_cold as well. Both come from the units' own bottom-plate load and
+are out of reach in this floorplan (doc/failures/).
 
 The runs that stopped now and then with "timestep too small" at fine-comparator decisions had
 stepped 0.1 to 0.2 ns into the latch's regeneration. The benches with the controller cap the
@@ -163,34 +204,41 @@ bottom-plate load makes each sampling sub-array load the RA with about 850 fF in
 
 ## CPU time
 
-Each run is one ngspice thread. The seconds below are the wall time of each run in the CI run,
-from its deck being written to its log being closed, with up to eight runs sharing the eight
-cores; ngspice's own CPU report is silent in these runs (see `doc/simulation_notes.md`).
+Each ngspice run is one thread, and the flow runs on two cores. The seconds below are the wall
+time of each run in the CI run, from its deck or command line being written to its log being
+closed, with up to eight runs sharing the eight cores; ngspice's own CPU report is silent in
+these runs (see `doc/simulation_notes.md`).
 
 | Bench | Runs | Longest run, s | All runs, s |
 |---|---|---|---|
-| cal (1.7 us, reduced; 3 corners and 20 seeds) | 23 | 336 | 6848 |
-| interp (7.8 us, reduced) | 3 | 2004 | 5802 |
-| adc_sine (4.1 us, whole ADC) | 1 | 2393 | 2393 |
-| adc_dc (1.6 us, whole ADC) | 3 | 815 | 2385 |
-| cal_steps (4.35 us, reduced) | 3 | 773 | 2286 |
-| planted fault ra_trim_polarity (cal) | 3 | 276 | 825 |
-| comp_fine_float | 3 | 246 | 693 |
-| bootstrap | 6 | 105 | 599 |
-| ra | 6 | 112 | 579 |
-| comp | 3 | 151 | 317 |
-| fine_array (fine_array configuration, extracted) | 3 | 83 | 245 |
-| cdac_coarse | 3 | 71 | 194 |
-| comp_fine_memory | 3 | 52 | 153 |
-| comp_fine_offset | 20 | 8 | 133 |
+| cal (1.7 us, reduced; 3 corners and 20 seeds) | 23 | 290 | 5911 |
+| interp (7.8 us, reduced) | 3 | 1631 | 4688 |
+| adc_dc (2.0 us, whole ADC, then the model on its levels) | 3 | 939 | 2759 |
+| adc_sine (4.1 us, whole ADC) | 1 | 2066 | 2066 |
+| cal_steps (4.35 us, reduced) | 3 | 607 | 1701 |
+| model (block runs, sine, 20 ramp seeds) | 3 | 267 | 792 |
+| planted fault bootstrap_boost (model) | 3 | 214 | 610 |
+| planted fault ra_trim_polarity (cal) | 3 | 214 | 581 |
+| comp_fine_float | 3 | 193 | 541 |
+| flow (OpenROAD, two cores) | 1 | 497 | 497 |
+| ra | 6 | 74 | 398 |
+| bootstrap | 6 | 70 | 393 |
+| fine_array (fine_array configuration, extracted) | 3 | 90 | 257 |
+| comp | 3 | 93 | 198 |
+| cdac_coarse | 3 | 44 | 124 |
+| comp_fine_memory | 3 | 37 | 103 |
+| comp_fine_offset | 20 | 5 | 85 |
+| planted fault fault_aux_inverted (logic) | 1 | 31 | 31 |
+| logic (Icarus) | 1 | 21 | 21 |
 
-The 83 runs add up to 23452 s, about 6.5 hours, against the 4 hours aimed at, and the whole
-`.ci/run` took 59.4 minutes against 30. The longest run, adc_sine, takes 40 minutes. The 0.1 ns
-step cap that keeps the runs from stopping costs about a third; the comparator benches end
-their trials early and cost a third to a half less than before. The run before, with a 1 ns
-ceiling and KLU, took 15685 s and 39.2 minutes but stopped now and then. Signoff starts the
-benches in the order of the rows they carry, so interp starts only after the 23 cal runs, and
-the planted fault runs after every bench. `.ci/run` prints these figures for every run.
+The 92 runs add up to 21756 s, about 6.0 hours, against the 4 hours aimed at, and the whole
+`.ci/run` took 57.8 minutes against 30 (361 minutes of user CPU in all, with the builds and
+signoff's own work). The longest run, adc_sine, takes 34 minutes. The 0.1 ns step cap that
+keeps the runs from stopping costs about a third. Signoff starts the benches in the order of
+the rows they carry, so interp starts only after the 23 cal runs, and the planted faults run
+after every bench. `.ci/run` prints these figures for every run. The script that prints them
+was taught the command benches (model, logic, flow) after that CI run and was checked on its
+output folder, which gave the table above.
 
 ## Layout of the project
 
@@ -199,9 +247,11 @@ the planted fault runs after every bench. `.ci/run` prints these figures for eve
 | `circuits/` | one SPICE subcircuit a block, and `adc_core.sp`, which joins them |
 | `layout/` | the Magic script of the fine array and the script that draws its picture |
 | `rtl/` | the controller `sar_ctrl`, the fine switching rule, the d_cosim wrapper |
+| `model/` | the real-number model of the analog core, its Verilator driver and the Tcl of its block runs and bench |
+| `flow/` | the controller's OpenROAD configuration, constraints and the script that runs and reads the flow |
 | `benches/` | ngspice testbenches, and bench-only logic in `benches/logic/` |
-| `scripts/` | Tcl measurements (sine fit, level error, trip points, thresholds) and helpers |
-| `tests/` | RTL tests, measurement tests, `cases/` with the test inputs, `faults/` with the planted faults |
+| `scripts/` | Tcl measurements (sine fit, spectrum, histogram, level error, trip points, thresholds), the logic bench and helpers |
+| `tests/` | RTL and reset tests, measurement and model tests, `cases/` with the test inputs, `faults/` with the planted faults |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `corners/` | the configurations that `make crossed` and `make added-offsets` run |
 | `doc/` | the datasheet, the design review, notes on design failures and on the simulator |
